@@ -1,0 +1,487 @@
+# ------------------------------------------------------------------------------
+# measure.tcl    figures of the klareg benches from raw data
+# ------------------------------------------------------------------------------
+# Usage: tclsh benches/measure.tcl BENCH [FOLDER]
+# FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ------------------------------------------------------------------------------
+# Raw data
+# ------------------------------------------------------------------------------
+
+# Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+# A complex vector stands twice in the header (real, then imaginary part) and
+# comes back as NAME and NAME:im. The first column is the scale. An operating
+# point has one row, every sweep at least two.
+proc measure::table {path {least 2}} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < $least + 1} {
+        error "$path holds fewer than $least rows of data"
+    }
+
+    set header [lindex $lines 0]
+    if {[string is double -strict [lindex $header 0]]} {
+        error "$path has no header line"
+    }
+    set names {}
+    foreach name $header {
+        if {$name in $names} {
+            set name $name:im
+            if {$name in $names} {
+                error "$path names $name more than twice"
+            }
+        }
+        lappend names $name
+    }
+
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "$path line $row has [llength $line] fields, not [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+                error "$path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name [expr {double($value)}]
+        }
+    }
+    dict set columns :scale [lindex $names 0]
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "the data has no vector $name"
+    }
+    return [dict get $table $name]
+}
+
+proc measure::scale {table} {
+    return [dict get $table [dict get $table :scale]]
+}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc measure::interpolate {x0 y0 x1 y1 x} {
+    if {$x1 == $x0} {
+        return $y0
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# Value of ys at x, for xs rising
+proc measure::value_at {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x lies outside the data, [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $xs $i] >= $x} {
+            return [interpolate [lindex $xs [expr {$i - 1}]] [lindex $ys [expr {$i - 1}]] \
+                        [lindex $xs $i] [lindex $ys $i] $x]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Time average of ys over [from, to] by trapezoids
+proc measure::average {times values from to} {
+    set area 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set y0 [lindex $values [expr {$i - 1}]]
+        set y1 [lindex $values $i]
+        set ya [interpolate $t0 $y0 $t1 $y1 $a]
+        set yb [interpolate $t0 $y0 $t1 $y1 $b]
+        set area [expr {$area + 0.5 * ($ya + $yb) * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::decibels {re im} {
+    set magnitude [expr {hypot($re, $im)}]
+    if {$magnitude <= 0} {
+        error "a gain of exactly zero has no level in dB"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Phase margin, unity-gain frequency, and the largest gain above three times
+# the unity-gain frequency. The loop gain must be signed so that negative
+# feedback gives a positive real number at the lowest frequency.
+proc measure::loop_figures {freqs res ims} {
+    variable pi
+    set count [llength $freqs]
+    set gains {}
+    set phases {}
+    set previous 0.0
+    set turns 0.0
+    foreach re $res im $ims {
+        lappend gains [decibels $re $im]
+        set raw [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {[llength $phases]} {
+            set step [expr {$raw + $turns - $previous}]
+            if {$step > 180.0} {
+                set turns [expr {$turns - 360.0}]
+            } elseif {$step < -180.0} {
+                set turns [expr {$turns + 360.0}]
+            }
+        }
+        set previous [expr {$raw + $turns}]
+        lappend phases $previous
+    }
+
+    if {[lindex $gains 0] <= 0} {
+        error "the loop gain is below unity at the lowest frequency"
+    }
+    if {abs([lindex $phases 0]) > 90.0} {
+        error "the loop gain is not positive at the lowest frequency ([format %.1f [lindex $phases 0]] deg): check its sign"
+    }
+
+    set crossing -1
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $gains [expr {$i - 1}]] > 0 && [lindex $gains $i] <= 0} {
+            set crossing $i
+            break
+        }
+    }
+    if {$crossing < 0} {
+        error "the loop gain never falls through unity"
+    }
+
+    set i0 [expr {$crossing - 1}]
+    set g0 [lindex $gains $i0]
+    set g1 [lindex $gains $crossing]
+    set share [expr {$g0 / ($g0 - $g1)}]
+    set logf [expr {log10([lindex $freqs $i0]) + $share * (log10([lindex $freqs $crossing]) - log10([lindex $freqs $i0]))}]
+    set unity [expr {pow(10.0, $logf)}]
+    set phase [expr {[lindex $phases $i0] + $share * ([lindex $phases $crossing] - [lindex $phases $i0])}]
+
+    set above {}
+    foreach freq $freqs gain $gains {
+        if {$freq > 3.0 * $unity} {
+            lappend above $gain
+        }
+    }
+    set figures [dict create phase_margin [expr {180.0 + $phase}] unity_freq $unity]
+    if {[llength $above]} {
+        dict set figures hf_gain [tcl::mathfunc::max {*}$above]
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+proc measure::rejection_at {freqs res ims frequency} {
+    set logs {}
+    set levels {}
+    foreach freq $freqs re $res im $ims {
+        lappend logs [expr {log10($freq)}]
+        lappend levels [decibels $re $im]
+    }
+    return [expr {-[value_at $logs $levels [expr {log10($frequency)}]]}]
+}
+
+# ------------------------------------------------------------------------------
+# Load step
+# ------------------------------------------------------------------------------
+
+# Drop of vout below its level just before the first rising load edge, up to
+# the falling edge that follows (or the end).
+proc measure::undershoot {times vouts loads} {
+    set low [tcl::mathfunc::min {*}$loads]
+    set high [tcl::mathfunc::max {*}$loads]
+    set swing [expr {$high - $low}]
+    if {$swing <= 0} {
+        error "the load never steps"
+    }
+    set middle [expr {$low + 0.5 * $swing}]
+    set start [expr {$low + 0.05 * $swing}]
+
+    set count [llength $times]
+    set edge -1
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $loads [expr {$i - 1}]] < $middle && [lindex $loads $i] >= $middle} {
+            set edge $i
+            break
+        }
+    }
+    if {$edge < 0} {
+        error "the load has no rising edge"
+    }
+    set before $edge
+    while {$before > 0 && [lindex $loads $before] > $start} {
+        incr before -1
+    }
+    if {$before == 0 && [lindex $loads 0] > $start} {
+        error "the load rises at the start of the run"
+    }
+    set reference [lindex $vouts $before]
+
+    set lowest $reference
+    for {set i $before} {$i < $count} {incr i} {
+        if {$i > $edge && [lindex $loads $i] < $middle} {
+            break
+        }
+        set lowest [expr {min($lowest, [lindex $vouts $i])}]
+    }
+    return [expr {$reference - $lowest}]
+}
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+# Time from the start of the supply ramp (1% of its final value) to the last
+# moment the signal lies outside tolerance times the reference. A signal that
+# ends outside the band never settled, and fails.
+proc measure::settle_time {times supplies values reference tolerance} {
+    if {$reference <= 0} {
+        error "the settled value $reference is not positive"
+    }
+    set count [llength $times]
+    set final [lindex $supplies end]
+    if {$final <= 0} {
+        error "the supply ends at $final"
+    }
+    set start -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $supplies $i] > 0.01 * $final} {
+            if {$i == 0} {
+                set start [lindex $times 0]
+            } else {
+                set start [interpolate [lindex $supplies [expr {$i - 1}]] [lindex $times [expr {$i - 1}]] \
+                               [lindex $supplies $i] [lindex $times $i] [expr {0.01 * $final}]]
+            }
+            break
+        }
+    }
+    if {$start < 0} {
+        error "the supply never rises"
+    }
+
+    set band [expr {$tolerance * $reference}]
+    set last [lindex $values end]
+    if {abs($last - $reference) > $band} {
+        error "never settled: ends at $last, not within [expr {100.0 * $tolerance}]% of $reference"
+    }
+    set outside -1
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $reference) > $band} {
+            set outside $i
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    set next [expr {$outside + 1}]
+    set v0 [lindex $values $outside]
+    set v1 [lindex $values $next]
+    set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
+    set crossing [interpolate $v0 [lindex $times $outside] $v1 [lindex $times $next] $edge]
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+# Mean over the last tenth of the run
+proc measure::final_mean {times values} {
+    set end [lindex $times end]
+    set from [expr {$end - 0.1 * ($end - [lindex $times 0])}]
+    return [average $times $values $from $end]
+}
+
+# Shifter outputs above half of VLS at the end of the run
+proc measure::open_paths {table} {
+    set rail [lindex [column $table vls] end]
+    if {$rail <= 0} {
+        error "VLS ends at $rail"
+    }
+    set open 0
+    foreach name {sel0 sel1 sel2 sel3} {
+        if {[lindex [column $table $name] end] > 0.5 * $rail} {
+            incr open
+        }
+    }
+    return $open
+}
+
+# 1 where the last value lies within tolerance times the reference
+proc measure::ends_within {values reference tolerance} {
+    return [expr {abs([lindex $values end] - $reference) <= $tolerance * abs($reference)}]
+}
+
+# ------------------------------------------------------------------------------
+# Quiescent current
+# ------------------------------------------------------------------------------
+
+# Mean supply current over the last millisecond of a run of at least 5 ms,
+# and the drift of vout over the same window.
+proc measure::quiescent {times currents vouts} {
+    set end [lindex $times end]
+    if {$end - [lindex $times 0] < 5e-3 * 0.999} {
+        error "the run lasts [expr {($end - [lindex $times 0]) * 1e3}] ms, not 5 ms"
+    }
+    set from [expr {$end - 1e-3}]
+    set current [average $times $currents $from $end]
+    if {$current <= 0} {
+        error "the supply current averages $current A: check its sign"
+    }
+    set drift [expr {[lindex $vouts end] - [value_at $times $vouts $from]}]
+    return [dict create iq $current vout_drift $drift]
+}
+
+# ------------------------------------------------------------------------------
+# Dropout
+# ------------------------------------------------------------------------------
+
+# VIN - VOUT where VOUT, followed down from VIN 2.5 V, first falls 1% below
+# its value at 2.5 V
+proc measure::dropout {vins vouts} {
+    set pairs {}
+    foreach vin $vins vout $vouts {
+        lappend pairs [list $vin $vout]
+    }
+    set pairs [lsort -real -decreasing -index 0 $pairs]
+    set falling {}
+    set levels {}
+    foreach pair [lreverse $pairs] {
+        lappend falling [lindex $pair 0]
+        lappend levels [lindex $pair 1]
+    }
+    set target [expr {0.99 * [value_at $falling $levels 2.5]}]
+
+    set previous {}
+    foreach pair $pairs {
+        lassign $pair vin vout
+        if {$vin > 2.5} {
+            set previous $pair
+            continue
+        }
+        if {$vout < $target} {
+            if {$previous eq {}} {
+                error "VOUT lies below its 1% line at VIN 2.5 V already"
+            }
+            lassign $previous vin0 vout0
+            set at [interpolate $vout0 $vin0 $vout $vin $target]
+            return [expr {$at - $target}]
+        }
+        set previous $pair
+    }
+    error "VOUT never falls 1% below its value at VIN 2.5 V in the sweep"
+}
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+proc measure::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc measure::loop_bench {folder file} {
+    set data [table [file join $folder $file]]
+    set figures [loop_figures [scale $data] [column $data loopgain] [column $data loopgain:im]]
+    dict for {name value} $figures {
+        print $name $value
+    }
+}
+
+proc measure::bench {name folder} {
+    switch -- $name {
+        loop {
+            loop_bench $folder loop.data
+        }
+        bgloop {
+            loop_bench $folder bgloop.data
+        }
+        psr {
+            set data [table [file join $folder psr.data]]
+            print psr_10k [rejection_at [scale $data] [column $data gain] [column $data gain:im] 1e4]
+        }
+        step {
+            set data [table [file join $folder step.data]]
+            print undershoot [undershoot [scale $data] [column $data vout] [column $data iload]]
+        }
+        dropout {
+            set data [table [file join $folder dropout.data]]
+            print dropout [dropout [column $data vin] [column $data vout]]
+        }
+        startup {
+            set point [table [file join $folder startup_op.data] 1]
+            set reference [lindex [column $point vout_op] 0]
+            set data [table [file join $folder startup.data]]
+            set time [settle_time [scale $data] [column $data vin] [column $data vout] $reference 0.01]
+            print settle_time [expr {$time * 1e6}]
+
+            set preset [table [file join $folder startup_preset.data]]
+            print preset_paths_open [open_paths $preset]
+            print preset_settled [ends_within [column $preset vout] $reference 0.01]
+        }
+        bgstart {
+            set point [table [file join $folder bgstart_op.data] 1]
+            set reference [lindex [column $point vref_op] 0]
+            set data [table [file join $folder bgstart.data]]
+            set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
+            print settle_time [expr {$time * 1e6}]
+            print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
+        }
+        iq {
+            set data [table [file join $folder iq.data]]
+            set figures [quiescent [scale $data] [column $data ivin] [column $data vout]]
+            print iq [expr {[dict get $figures iq] * 1e6}]
+            print vout_drift [expr {[dict get $figures vout_drift] * 1e3}]
+        }
+        default {
+            error "no measurement for bench '$name'"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh measure.tcl BENCH \[FOLDER\]"
+        exit 2
+    }
+    set folder [lindex $argv 1]
+    if {$folder eq ""} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            puts stderr "measure.tcl: no folder given and SIGNOFF_DIR is not set"
+            exit 2
+        }
+        set folder $env(SIGNOFF_DIR)
+    }
+    if {[catch {measure::bench [lindex $argv 0] $folder} message]} {
+        puts stderr "measure.tcl: [lindex $argv 0]: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,64 @@
+klareg startup bench: VOUT after a supply ramp from all nodes at 0
+* ------------------------------------------------------------------------------
+* startup.sp    VIN 0 to vdd in 10 us, 1 mA load, 300 us
+* ------------------------------------------------------------------------------
+.include ../netlist/klareg.spice
+.param iload=1m
+.param preset=0
+
+* supply: the DC value serves the operating point, the ramp the transient
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vin 0.1
+
+xdut vin 0 vout vout atest tck tdi ten trst_n klareg
+
+* bond wire and off-chip capacitor
+lbond vout bond 2n
+rbond bond esr 0.1
+resr  esr cap 10m
+cout  cap 0 1u
+
+* A load that needs no headroom would pull the unpowered output below VSS.
+* This one carries iload above about 0.2 V, like the core it stands for.
+bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 40m))
+
+rtester atest 0 100meg
+ctester atest 0 20p
+rtck  tck 0 1k
+rtdi  tdi 0 1k
+rten  ten 0 1k
+rtrst trst_n 0 1k
+
+* Shifter preset. With preset = 1 every shifter starts open (R2 case).
+PRESET_IC
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout) v(xdut.xcore.sel0) v(xdut.xcore.sel1) v(xdut.xcore.sel2) v(xdut.xcore.sel3) v(xdut.xcore.vls)
+
+* working point at the same corner and load
+op
+let vout_op = v(vout)
+wrdata startup_op.data vout_op
+
+* from all nodes at 0
+tran 0.1u 300u uic
+let vin = v(vin)
+let vout = v(vout)
+wrdata startup.data vin vout
+
+* every shifter preset open
+alterparam preset=1
+reset
+tran 0.1u 300u uic
+let vin = v(vin)
+let vout = v(vout)
+let vls = v(xdut.xcore.vls)
+let sel0 = v(xdut.xcore.sel0)
+let sel1 = v(xdut.xcore.sel1)
+let sel2 = v(xdut.xcore.sel2)
+let sel3 = v(xdut.xcore.sel3)
+wrdata startup_preset.data vin vout vls sel0 sel1 sel2 sel3
+.endc
+.end

@@ -1,0 +1,41 @@
+klareg vout bench: output voltage at the operating point
+* ------------------------------------------------------------------------------
+* vout.sp    VOUT and the bandgap branch current at DC
+* ------------------------------------------------------------------------------
+.include ../netlist/klareg.spice
+.param iload=0.1m
+
+* supply
+vsupply supply 0 dc {vdd}
+rsupply supply vin 0.1
+
+* regulator, VDDC tied to VOUT as on the chip
+xdut vin 0 vout vout atest tck tdi ten trst_n klareg
+
+* bond wire and off-chip capacitor
+lbond vout bond 2n
+rbond bond esr 0.1
+resr  esr cap 10m
+cout  cap 0 1u
+
+* load at the on-chip node
+iload vout 0 dc {iload}
+
+* tester on ATEST, test port idle
+rtester atest 0 100meg
+ctester atest 0 20p
+rtck  tck 0 1k
+rtdi  tdi 0 1k
+rten  ten 0 1k
+rtrst trst_n 0 1k
+
+.control
+op
+let vout = v(vout)
+let vref = v(xdut.xcore.vref)
+let ibg = IBG_PROBE
+echo "vout = $&vout"
+echo "vref = $&vref"
+echo "ibg = $&ibg"
+.endc
+.end

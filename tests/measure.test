@@ -1,0 +1,417 @@
+# ------------------------------------------------------------------------------
+# measure.test    known-answer tests of benches/measure.tcl
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Signal makers
+# ------------------------------------------------------------------------------
+
+proc log_grid {start stop per_decade} {
+    set points {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend points [expr {$start * pow(10.0, double($i) / $per_decade)}]
+    }
+    return $points
+}
+
+# A0 / product (1 + j f / pole), optionally negated
+proc loop_gain {freqs gain poles {sign 1}} {
+    set res {}
+    set ims {}
+    foreach f $freqs {
+        set re [expr {$sign * $gain}]
+        set im 0.0
+        foreach pole $poles {
+            set x [expr {$f / $pole}]
+            set denominator [expr {1.0 + $x * $x}]
+            set new_re [expr {($re + $im * $x) / $denominator}]
+            set new_im [expr {($im - $re * $x) / $denominator}]
+            set re $new_re
+            set im $new_im
+        }
+        lappend res $re
+        lappend ims $im
+    }
+    return [list $res $ims]
+}
+
+proc time_grid {stop step} {
+    set times {}
+    set count [expr {int(round($stop / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend times [expr {$i * $step}]
+    }
+    return $times
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set scratch [file join /tmp measure_test_[pid]]
+file mkdir $scratch
+
+# ------------------------------------------------------------------------------
+# Raw data reader
+# ------------------------------------------------------------------------------
+
+test table-real "reads named real columns" -body {
+    write_file $scratch/a.data " time v(out) i\n 0 1 2\n 1e-6 1.5 -3e-3\n"
+    set data [measure::table $scratch/a.data]
+    list [measure::scale $data] [measure::column $data v(out)] [measure::column $data i]
+} -result {{0.0 1e-6} {1.0 1.5} {2.0 -0.003}}
+
+test table-complex "a repeated name is the imaginary part" -body {
+    write_file $scratch/b.data " frequency gain gain\n 1 0.5 -0.25\n 10 0.1 -0.2\n"
+    set data [measure::table $scratch/b.data]
+    list [measure::column $data gain] [measure::column $data gain:im]
+} -result {{0.5 0.1} {-0.25 -0.2}}
+
+test table-missing "a missing file fails" -body {
+    measure::table $scratch/none.data
+} -returnCodes error -match glob -result "no data file*"
+
+test table-garbled "a garbled number fails" -body {
+    write_file $scratch/c.data " time v\n 0 1\n 1 1.2x\n 2 1.3\n"
+    measure::table $scratch/c.data
+} -returnCodes error -match glob -result "*is not a number"
+
+test table-short-row "a row with a missing field fails" -body {
+    write_file $scratch/d.data " time v\n 0 1\n 1\n 2 1.3\n"
+    measure::table $scratch/d.data
+} -returnCodes error -match glob -result "*has 1 fields, not 2"
+
+test table-nan "nan fails" -body {
+    write_file $scratch/e.data " time v\n 0 1\n 1 nan\n 2 1\n"
+    measure::table $scratch/e.data
+} -returnCodes error -match glob -result "*is not a number"
+
+test table-one-row "an operating point has one row" -body {
+    write_file $scratch/h.data " vout_op vout_op\n 1.2 1.2\n"
+    measure::column [measure::table $scratch/h.data 1] vout_op
+} -result 1.2
+
+test table-one-row-sweep "a sweep of one row fails" -body {
+    write_file $scratch/i.data " time v\n 0 1\n"
+    measure::table $scratch/i.data
+} -returnCodes error -match glob -result "*fewer than 2 rows*"
+
+test table-no-header "data without a header fails" -body {
+    write_file $scratch/f.data " 0 1\n 1 2\n 2 3\n"
+    measure::table $scratch/f.data
+} -returnCodes error -match glob -result "*no header line"
+
+test column-absent "an absent vector fails" -body {
+    write_file $scratch/g.data " time v\n 0 1\n 1 2\n"
+    measure::column [measure::table $scratch/g.data] vout
+} -returnCodes error -result "the data has no vector vout"
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+test loop-one-pole "one pole gives 90 degrees at A0 times the pole" -body {
+    set freqs [log_grid 1 1e9 20]
+    lassign [loop_gain $freqs 1000.0 {100.0}] res ims
+    set figures [measure::loop_figures $freqs $res $ims]
+    list [format %.1f [dict get $figures phase_margin]] \
+        [expr {abs([dict get $figures unity_freq] / 1e5 - 1) < 0.01}]
+} -result {90.1 1}
+
+test loop-two-pole "a second pole at unity gain gives 45 degrees" -body {
+    # |T| = 1 where f = p2 when A0 p1 = p2 sqrt 2
+    set freqs [log_grid 1 1e9 40]
+    set p2 [expr {1e4 * 10.0 / sqrt(2.0)}]
+    lassign [loop_gain $freqs 1e4 [list 10.0 $p2]] res ims
+    set figures [measure::loop_figures $freqs $res $ims]
+    list [format %.0f [dict get $figures phase_margin]] \
+        [expr {abs([dict get $figures unity_freq] / $p2 - 1) < 0.02}]
+} -result {45 1}
+
+test loop-three-pole "the phase unwraps past -180 degrees" -body {
+    set freqs [log_grid 1 1e9 40]
+    lassign [loop_gain $freqs 1e5 {10.0 1e3 1e4}] res ims
+    set figures [measure::loop_figures $freqs $res $ims]
+    expr {[dict get $figures phase_margin] < -30.0}
+} -result 1
+
+# The first grid point above 3e5 Hz is 3.16e5 Hz, where |T| is 1/3.16
+test loop-high-gain "hf_gain is the peak above three times unity" -body {
+    set freqs [log_grid 1 1e9 20]
+    lassign [loop_gain $freqs 1000.0 {100.0}] res ims
+    format %.1f [dict get [measure::loop_figures $freqs $res $ims] hf_gain]
+} -result -10.0
+
+test loop-wrong-sign "positive feedback sign fails" -body {
+    set freqs [log_grid 1 1e9 20]
+    lassign [loop_gain $freqs 1000.0 {100.0} -1] res ims
+    measure::loop_figures $freqs $res $ims
+} -returnCodes error -match glob -result "*not positive at the lowest frequency*"
+
+test loop-never-unity "gain that stays above unity fails" -body {
+    set freqs [log_grid 1 1e3 20]
+    lassign [loop_gain $freqs 1e6 {10.0}] res ims
+    measure::loop_figures $freqs $res $ims
+} -returnCodes error -result "the loop gain never falls through unity"
+
+test loop-ngspice "a loop gain that ngspice wrote" -constraints ngspice -body {
+    set folder [file join $scratch ngspice_loop]
+    file mkdir $folder
+    file copy -force [file join $here cases loop_rc.sp] $folder
+    exec sh -c "cd $folder && ngspice -b loop_rc.sp > loop_rc.log 2>&1"
+    set data [measure::table [file join $folder bgloop.data]]
+    set figures [measure::loop_figures [measure::scale $data] \
+                     [measure::column $data loopgain] [measure::column $data loopgain:im]]
+    list [format %.0f [dict get $figures phase_margin]] \
+        [format %.2g [dict get $figures unity_freq]]
+} -result {90 1.6e+05}
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+test psr-between-points "rejection is interpolated at 10 kHz" -body {
+    # |gain| = 1e-3 f / 1 kHz, so 1e-2 (40 dB) at 10 kHz, off the grid
+    set freqs [log_grid 13 1.3e6 7]
+    set res {}
+    set ims {}
+    foreach f $freqs {
+        lappend res 0.0
+        lappend ims [expr {1e-3 * $f / 1e3}]
+    }
+    format %.2f [measure::rejection_at $freqs $res $ims 1e4]
+} -result 40.00
+
+test psr-out-of-range "10 kHz outside the sweep fails" -body {
+    measure::rejection_at {100 1000} {0.1 0.1} {0 0} 1e4
+} -returnCodes error -match glob -result "*outside the data*"
+
+# ------------------------------------------------------------------------------
+# Load step
+# ------------------------------------------------------------------------------
+
+proc step_signal {dips} {
+    # load 1 mA, up to 10 mA at 5 us (100 ns edge), down at 15 us
+    set times [time_grid 20e-6 10e-9]
+    set loads {}
+    set vouts {}
+    foreach t $times {
+        if {$t < 5e-6} {
+            set load 1e-3
+        } elseif {$t < 5.1e-6} {
+            set load [expr {1e-3 + 9e-3 * ($t - 5e-6) / 1e-7}]
+        } elseif {$t < 15e-6} {
+            set load 10e-3
+        } else {
+            set load 1e-3
+        }
+        set v 1.2
+        foreach {at depth} $dips {
+            set v [expr {$v - $depth * exp(-pow(($t - $at) / 0.3e-6, 2))}]
+        }
+        lappend loads $load
+        lappend vouts $v
+    }
+    return [list $times $vouts $loads]
+}
+
+test step-known "a 30 mV dip after the edge" -body {
+    lassign [step_signal {6e-6 0.03}] times vouts loads
+    format %.4f [measure::undershoot $times $vouts $loads]
+} -result 0.0300
+
+test step-worst-first "the deeper dip first" -body {
+    lassign [step_signal {6e-6 0.03 10e-6 0.02}] times vouts loads
+    format %.4f [measure::undershoot $times $vouts $loads]
+} -result 0.0300
+
+test step-worst-last "the deeper dip last" -body {
+    lassign [step_signal {6e-6 0.02 10e-6 0.03}] times vouts loads
+    format %.4f [measure::undershoot $times $vouts $loads]
+} -result 0.0300
+
+test step-falling-edge "a dip after the falling edge does not count" -body {
+    lassign [step_signal {6e-6 0.01 17e-6 0.05}] times vouts loads
+    format %.4f [measure::undershoot $times $vouts $loads]
+} -result 0.0100
+
+test step-no-step "a flat load fails" -body {
+    measure::undershoot {0 1 2} {1.2 1.2 1.2} {1e-3 1e-3 1e-3}
+} -returnCodes error -result "the load never steps"
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+proc settling {delay tau {ring 0}} {
+    # supply ramps 0 to 1.6 V in 10 us from t = 0; output rises at delay
+    set times [time_grid 300e-6 0.1e-6]
+    set supplies {}
+    set values {}
+    foreach t $times {
+        lappend supplies [expr {1.6 * min(1.0, $t / 10e-6)}]
+        if {$t < $delay} {
+            lappend values 0.0
+        } else {
+            set x [expr {($t - $delay) / $tau}]
+            lappend values [expr {1.2 * (1.0 - exp(-$x) * cos($ring * $x))}]
+        }
+    }
+    return [list $times $supplies $values]
+}
+
+test settle-exponential "delay plus tau ln 100, from 1% of the supply" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set expected [expr {20e-6 + 10e-6 * log(100.0) - 0.1e-6}]
+    set measured [measure::settle_time $times $supplies $values 1.2 0.01]
+    expr {abs($measured - $expected) < 0.2e-6}
+} -result 1
+
+test settle-ringing "the last excursion counts, not the largest" -body {
+    lassign [settling 20e-6 20e-6 3.0] times supplies values
+    set measured [measure::settle_time $times $supplies $values 1.2 0.01]
+    expr {$measured > 80e-6 && $measured < 20e-6 + 20e-6 * log(100.0)}
+} -result 1
+
+test settle-stuck "a wrong final value fails" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    measure::settle_time $times $supplies $values 0.6 0.01
+} -returnCodes error -match glob -result "never settled*"
+
+test settle-flat "no supply ramp fails" -body {
+    measure::settle_time {0 1 2} {0 0 0} {1 1 1} 1.0 0.01
+} -returnCodes error -match glob -result "the supply ends at*"
+
+test final-mean "mean over the last tenth" -body {
+    # 0 up to 90 s, then 0.05 uA
+    set times [time_grid 100 0.5]
+    set values {}
+    foreach t $times {
+        lappend values [expr {$t < 90 ? 1e-6 : 0.05e-6}]
+    }
+    format %.3g [measure::final_mean $times $values]
+} -result 5e-08
+
+test open-paths "counts outputs above half of VLS at the end" -body {
+    write_file $scratch/p.data " time vls sel0 sel1 sel2 sel3\n 0 0 0 0 0 0\n 1 3.0 0.1 2.9 1.6 1.4\n"
+    measure::open_paths [measure::table $scratch/p.data]
+} -result 2
+
+test open-paths-missing "a missing select fails" -body {
+    write_file $scratch/q.data " time vls sel0 sel1 sel2\n 0 0 0 0 0\n 1 3.0 0.1 2.9 1.6\n"
+    measure::open_paths [measure::table $scratch/q.data]
+} -returnCodes error -result "the data has no vector sel3"
+
+test ends-within "1% band around the reference" -body {
+    list [measure::ends_within {0 1.19} 1.2 0.01] [measure::ends_within {0 1.21} 1.2 0.01] \
+        [measure::ends_within {1.2 0.6} 1.2 0.01]
+} -result {1 1 0}
+
+# ------------------------------------------------------------------------------
+# Quiescent current
+# ------------------------------------------------------------------------------
+
+proc idle {stop current slope} {
+    set times [time_grid $stop 10e-6]
+    set currents {}
+    set vouts {}
+    foreach t $times {
+        lappend currents [expr {$current * (1.0 + 0.2 * sin(2e4 * $t))}]
+        lappend vouts [expr {1.2 + $slope * $t}]
+    }
+    return [list $times $currents $vouts]
+}
+
+test iq-known "mean current and drift over the last millisecond" -body {
+    lassign [idle 6e-3 30e-6 -0.5] times currents vouts
+    set figures [measure::quiescent $times $currents $vouts]
+    list [expr {abs([dict get $figures iq] / 30e-6 - 1) < 0.02}] \
+        [format %.4f [dict get $figures vout_drift]]
+} -result {1 -0.0005}
+
+test iq-short "a run under 5 ms fails" -body {
+    lassign [idle 2e-3 30e-6 0] times currents vouts
+    measure::quiescent $times $currents $vouts
+} -returnCodes error -match glob -result "the run lasts*"
+
+test iq-sign "a negative supply current fails" -body {
+    lassign [idle 6e-3 -30e-6 0] times currents vouts
+    measure::quiescent $times $currents $vouts
+} -returnCodes error -match glob -result "*check its sign"
+
+# ------------------------------------------------------------------------------
+# Dropout
+# ------------------------------------------------------------------------------
+
+proc falling_sweep {order} {
+    # VOUT = 1.2 V, or VIN - 0.2 V below that: 1% down at VIN 1.388 V
+    set vins {}
+    set vouts {}
+    for {set i 0} {$i <= 150} {incr i} {
+        set vin [expr {2.7 - 0.01 * $i}]
+        lappend vins $vin
+        lappend vouts [expr {min(1.2, $vin - 0.2)}]
+    }
+    if {$order eq "rising"} {
+        return [list [lreverse $vins] [lreverse $vouts]]
+    }
+    return [list $vins $vouts]
+}
+
+test dropout-falling "known dropout, sweep downward" -body {
+    lassign [falling_sweep falling] vins vouts
+    format %.3f [measure::dropout $vins $vouts]
+} -result 0.200
+
+test dropout-rising "known dropout, sweep upward" -body {
+    lassign [falling_sweep rising] vins vouts
+    format %.3f [measure::dropout $vins $vouts]
+} -result 0.200
+
+test dropout-no-2v5 "a sweep without 2.5 V fails" -body {
+    measure::dropout {2.0 1.8 1.6} {1.2 1.2 1.1}
+} -returnCodes error -match glob -result "*outside the data*"
+
+test dropout-never "a sweep that never drops out fails" -body {
+    measure::dropout {2.5 2.0 1.5} {1.2 1.2 1.2}
+} -returnCodes error -result "VOUT never falls 1% below its value at VIN 2.5 V in the sweep"
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+test command-missing "a bench without its data exits non-zero" -body {
+    file mkdir $scratch/empty
+    catch {exec tclsh [file join $here .. benches measure.tcl] step $scratch/empty} message
+    string match "*no data file*" $message
+} -result 1
+
+test command-unknown "an unknown bench exits non-zero" -body {
+    catch {exec tclsh [file join $here .. benches measure.tcl] nobench $scratch} message
+    string match "*no measurement for bench*" $message
+} -result 1
+
+test command-bgstart "start-up figures from files" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        append text " $t $s [expr {$v / 2.0}] [expr {$t > 100e-6 ? 0.02e-6 : 1e-6}]\n"
+    }
+    file mkdir $scratch/bgstart
+    write_file $scratch/bgstart/bgstart.data $text
+    write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
+} -match regexp -result {settle_time = 65\.[0-9]+\nstartup_current = 0\.02}
+
+file delete -force $scratch
+cleanupTests
