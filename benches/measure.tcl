@@ -313,6 +313,73 @@ proc measure::settle_time {times supplies values reference tolerance} {
     return [expr {max(0.0, $crossing - $start)}]
 }
 
+# A value that lies outside the window fails the run, so a start-up that ends in
+# a wrong state gives no figure.
+proc measure::within {what value low high} {
+    if {$value < $low || $value > $high} {
+        error "$what is $value, outside $low to $high"
+    }
+    return $value
+}
+
+# Settling after each return of the supply. An event starts where the supply
+# rises through 99% of its final value and lasts until it falls below that
+# level again, or to the end of the run. Each time is measured from the start
+# of its event to the last moment the signal lies outside tolerance times the
+# reference, and a signal that ends an event outside the band fails.
+proc measure::restart_times {times supplies values reference tolerance} {
+    if {$reference <= 0} {
+        error "the settled value $reference is not positive"
+    }
+    set level [expr {0.99 * [lindex $supplies end]}]
+    if {$level <= 0} {
+        error "the supply ends at [lindex $supplies end]"
+    }
+    set band [expr {$tolerance * $reference}]
+    set count [llength $times]
+
+    set events {}
+    set start -1
+    for {set i 1} {$i < $count} {incr i} {
+        set s0 [lindex $supplies [expr {$i - 1}]]
+        set s1 [lindex $supplies $i]
+        if {$start < 0 && $s0 < $level && $s1 >= $level} {
+            set start $i
+            set begin [interpolate $s0 [lindex $times [expr {$i - 1}]] $s1 [lindex $times $i] $level]
+        } elseif {$start >= 0 && $s1 < $level} {
+            lappend events [list $start [expr {$i - 1}] $begin]
+            set start -1
+        }
+    }
+    if {$start >= 0} {
+        lappend events [list $start [expr {$count - 1}] $begin]
+    }
+    if {![llength $events]} {
+        error "the supply never returns to its final value"
+    }
+
+    set results {}
+    foreach event $events {
+        lassign $event first last begin
+        set end [lindex $times $last]
+        if {abs([lindex $values $last] - $reference) > $band} {
+            error "never restarted: [lindex $values $last] at [expr {$end * 1e6}] us, not within [expr {100.0 * $tolerance}]% of $reference"
+        }
+        set settled $begin
+        for {set i $last} {$i > $first} {incr i -1} {
+            set v0 [lindex $values [expr {$i - 1}]]
+            if {abs($v0 - $reference) > $band} {
+                set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
+                set settled [interpolate $v0 [lindex $times [expr {$i - 1}]] \
+                                 [lindex $values $i] [lindex $times $i] $edge]
+                break
+            }
+        }
+        lappend results [expr {max(0.0, $settled - $begin)}]
+    }
+    return $results
+}
+
 # Mean over the last tenth of the run
 proc measure::final_mean {times values} {
     set end [lindex $times end]
@@ -417,6 +484,10 @@ proc measure::loop_bench {folder file} {
 }
 
 proc measure::bench {name folder} {
+    # the specification's VOUT window, and VREF's through the divider of two
+    set vout_window {1.164 1.236}
+    set vref_window {0.582 0.618}
+
     switch -- $name {
         loop {
             loop_bench $folder loop.data
@@ -438,8 +509,10 @@ proc measure::bench {name folder} {
         }
         startup {
             set point [table [file join $folder startup_op.data] 1]
-            set reference [lindex [column $point vout_op] 0]
+            set reference [within "VOUT at the operating point" [lindex [column $point vout_op] 0] \
+                               {*}$vout_window]
             set data [table [file join $folder startup.data]]
+            within "final VOUT" [lindex [column $data vout] end] {*}$vout_window
             set time [settle_time [scale $data] [column $data vin] [column $data vout] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
 
@@ -449,11 +522,26 @@ proc measure::bench {name folder} {
         }
         bgstart {
             set point [table [file join $folder bgstart_op.data] 1]
-            set reference [lindex [column $point vref_op] 0]
+            set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
+                               {*}$vref_window]
             set data [table [file join $folder bgstart.data]]
+            within "final VREF" [lindex [column $data vref] end] {*}$vref_window
             set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
             print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
+        }
+        bgdip {
+            set point [table [file join $folder bgdip_op.data] 1]
+            set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
+                               {*}$vref_window]
+            set data [table [file join $folder bgdip.data]]
+            set times [restart_times [scale $data] [column $data vin] [column $data vref] $reference 0.01]
+            if {[llength $times] < 2} {
+                error "the supply returns [llength $times] times, so the run has no dip"
+            }
+            print slow_ramp_settle [expr {[lindex $times 0] * 1e6}]
+            print dip_restart [expr {[tcl::mathfunc::max {*}[lrange $times 1 end]] * 1e6}]
+            print dips [expr {[llength $times] - 1}]
         }
         iq {
             set data [table [file join $folder iq.data]]

@@ -292,6 +292,72 @@ test settle-flat "no supply ramp fails" -body {
     measure::settle_time {0 1 2} {0 0 0} {1 1 1} 1.0 0.01
 } -returnCodes error -match glob -result "the supply ends at*"
 
+test within-inside "a value inside the window comes back" -body {
+    measure::within "VREF" 0.6 0.582 0.618
+} -result 0.6
+
+test within-below "a value below the window fails" -body {
+    measure::within "VREF" 0.03 0.582 0.618
+} -returnCodes error -result "VREF is 0.03, outside 0.582 to 0.618"
+
+test within-above "a value above the window fails" -body {
+    measure::within "VOUT" 3.3 1.164 1.236
+} -returnCodes error -result "VOUT is 3.3, outside 1.164 to 1.236"
+
+# Supply at 1.6 V inside each event {on off tau}, 0.3 V between them, with
+# 1 us edges. The output is held at 0 while the supply is low and relaxes to
+# 0.6 V with tau once the supply edge is over. A tau of 0 never restarts.
+proc dipping {events stop} {
+    set times [time_grid $stop 0.1e-6]
+    set supplies {}
+    set values {}
+    foreach t $times {
+        set supply 0.3
+        set value 0.0
+        foreach event $events {
+            lassign $event on off tau
+            if {$t < $on || ($off ne "end" && $t > $off + 1e-6)} {
+                continue
+            }
+            set rise [expr {min(1.0, ($t - $on) / 1e-6)}]
+            set fall [expr {$off eq "end" || $t < $off ? 0.0 : ($t - $off) / 1e-6}]
+            set supply [expr {0.3 + 1.3 * $rise * (1.0 - $fall)}]
+            if {$tau > 0 && $t > $on + 1e-6} {
+                set value [expr {0.6 * (1.0 - exp(-($t - $on - 1e-6) / $tau))}]
+            }
+        }
+        lappend supplies $supply
+        lappend values $value
+    }
+    return [list $times $supplies $values]
+}
+
+# from the 99% crossing of the supply edge, which lies 0.0123 us before its end
+proc restart_expected {tau} {
+    expr {1e-6 * (1.0 - (0.99 * 1.6 - 0.3) / 1.3) + $tau * log(100.0)}
+}
+
+test restart-known "each return settles in tau ln 100" -body {
+    set events {{10e-6 200e-6 10e-6} {300e-6 500e-6 30e-6} {600e-6 end 20e-6}}
+    lassign [dipping $events 900e-6] times supplies values
+    set measured [measure::restart_times $times $supplies $values 0.6 0.01]
+    set errors {}
+    foreach time $measured tau {10e-6 30e-6 20e-6} {
+        lappend errors [expr {abs($time - [restart_expected $tau]) < 0.2e-6}]
+    }
+    list [llength $measured] $errors
+} -result {3 {1 1 1}}
+
+test restart-stuck "a dip after which the output stays low fails" -body {
+    set events {{10e-6 200e-6 10e-6} {300e-6 500e-6 0} {600e-6 end 20e-6}}
+    lassign [dipping $events 900e-6] times supplies values
+    measure::restart_times $times $supplies $values 0.6 0.01
+} -returnCodes error -match glob -result "never restarted: 0.0 at 50*"
+
+test restart-no-return "a supply that never reaches its final value fails" -body {
+    measure::restart_times {0 1 2 3} {0.3 0.3 0.3 0.3} {0 0 0 0} 0.6 0.01
+} -returnCodes error -result "the supply never returns to its final value"
+
 test final-mean "mean over the last tenth" -body {
     # 0 up to 90 s, then 0.05 uA
     set times [time_grid 100 0.5]
@@ -412,6 +478,46 @@ test command-bgstart "start-up figures from files" -body {
     write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
 } -match regexp -result {settle_time = 65\.[0-9]+\nstartup_current = 0\.02}
+
+proc dip_files {folder events vref_op} {
+    lassign [dipping $events 900e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        append text " $t $s $v 0.0\n"
+    }
+    file mkdir $folder
+    write_file $folder/bgdip.data $text
+    write_file $folder/bgdip_op.data " vref_op vref_op\n $vref_op $vref_op\n"
+}
+
+test command-bgdip-worst-last "the slower restart last" -body {
+    dip_files $scratch/bgdip1 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0.6
+    exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip1
+} -match regexp -result {slow_ramp_settle = 46\.[0-9]+\ndip_restart = 92\.[0-9]+\ndips = 2}
+
+test command-bgdip-worst-first "the slower restart first" -body {
+    dip_files $scratch/bgdip2 {{10e-6 200e-6 10e-6} {300e-6 500e-6 20e-6} {600e-6 end 5e-6}} 0.6
+    exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip2
+} -match regexp -result {slow_ramp_settle = 46\.[0-9]+\ndip_restart = 92\.[0-9]+\ndips = 2}
+
+test command-bgdip-no-dip "a run without a dip fails" -body {
+    dip_files $scratch/bgdip3 {{10e-6 end 10e-6}} 0.6
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip3} message
+    string match "*so the run has no dip*" $message
+} -result 1
+
+test command-bgstart-wrong-state "an operating point outside the VREF window fails" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        append text " $t $s [expr {$v / 2.0}] 0.0\n"
+    }
+    file mkdir $scratch/bgstart_zero
+    write_file $scratch/bgstart_zero/bgstart.data $text
+    write_file $scratch/bgstart_zero/bgstart_op.data " vref_op vref_op\n 0.03 0.03\n"
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_zero} message
+    string match "*VREF at the operating point is 0.03, outside*" $message
+} -result 1
 
 file delete -force $scratch
 cleanupTests
