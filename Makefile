@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart
+BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart bgdip
 TYPICAL  := build/typical
 
 .PHONY: all netlist bench test signoff tcltest clean
@@ -28,13 +28,10 @@ build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 # ------------------------------------------------------------------------------
 bench: netlist
 	rm -rf $(TYPICAL)
-	mkdir -p $(TYPICAL)
-	status=0; \
-	for bench in $(BENCHES); do \
-	    $(SIGNOFF) sim signoff/klareg.toml $$bench --corner typical --samples 0 \
-	        -j $(JOBS) --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 || status=1; \
-	done; \
-	tclsh benches/table.tcl $(TYPICAL) $(BENCHES); \
+	$(SIGNOFF) sim signoff/klareg.toml $(BENCHES) --corner typical --samples 0 \
+	    -j $(JOBS) --out $(TYPICAL); \
+	status=$$?; \
+	cat $(TYPICAL)/spec/table.md; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

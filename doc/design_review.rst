@@ -1,0 +1,163 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    findings of the klareg plan review
+.. ----------------------------------------------------------------------------
+
+=========================
+klareg design review
+=========================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed against the specification before any circuit was
+designed. Each finding below was shown by a failing case worked by hand, and
+the plan was changed before the blocks were drawn up. The last column names
+the bench, row or run that now covers the finding, or the later work that
+will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One select pair served three gates and a pull-down, so no single path
+       could open, and three mux copies put three pull-downs on VREF.
+     - blocks test_read
+     - One select pair per path inside tm_mux, and one ATEST pull-down made
+       as the NOR of the four selects.
+     - tm_mux netlist. The testmode bench that opens each path in turn is
+       not built yet (test_read is pending).
+   * - R2
+     - At power-up VDDC follows VOUT from 0 V, so every cross-coupled shifter
+       resolves by mismatch. An open VREF path with the pull-down on holds
+       VOUT near 0, and an open tap path drives VOUT towards VIN.
+     - blocks startup
+     - tm_domain asserts CLR while VDDC is below about 0.9 V, and CLR forces
+       every shifter closed.
+     - startup row, and the own rows startup_preset_closed and
+       startup_preset_settled (every shifter preset open by .ic).
+   * - R3
+     - The bandgap's mirror legs source current, while the PMOS tail of
+       ldo_ea needs a sunk reference, so the tail and VOUT were 0.
+     - blocks every VOUT row
+     - ldo_ea turns IEA round with an NMOS mirror.
+     - vout_typical.
+   * - R4
+     - The npn13G2 term was taken at 27 C and through the difference of the
+       base-emitter voltages only. At 85 C, with Q1 acting through both
+       terms, 16 and 128 units give 4.37 mV one sigma on VREF.
+     - blocks vout_mismatch
+     - 40 and 320 separate instances in an 18 by 20 array inside a dummy
+       ring.
+     - vout_mismatch (run on the schematic until bg_core is drawn).
+   * - R5
+     - The error amplifier's offset was halved on the VREF scale, although
+       VOUT is 2 (VREF + Vos). The bg_amp pair of 800 um² gave 1.68 mV.
+     - risks vout_mismatch
+     - bg_amp pair of at least 1,100 um² per device, ldo_ea pair sized for
+       about 0.7 mV.
+     - vout_mismatch.
+   * - R6
+     - The driver current spans 100 to 1 over the load range, so its gate
+       moves about 200 mV. Over the loop gain this exceeded the systematic
+       share. A 2 uA driver idle bias contradicted the 500 to 1 mirror.
+     - risks vout_corners and vout_mismatch
+     - No driver idle bias, a systematic share of 7.2 mV, and source
+       degeneration in the driver.
+     - vout_corners at 0.1 and 10 mA.
+   * - R7
+     - With the tap path open, the tester's 20 pF on FB makes a pole near
+       121 kHz and the phase margin falls to about 20 degrees. Opening VREF
+       onto a pad held at VSS dips VREF to about 0.07 V.
+     - risks test_read and the core supply in test mode
+     - 300 kOhm in series in the tap path, and ATEST parked at IPARK into a
+       copy of R3 before a path opens.
+     - tm_mux netlist. The loop and testmode runs with the tester attached
+       need the decoder and are not run yet.
+   * - R8
+     - At VIN 3.6 V the pull-down and the shifter and switch PMOS devices
+       would see 3.6 V of VGS against the rating of 3.3 V (SG13G2 Process
+       Specification, sections 2.4 and 2.5).
+     - risks the 3.6 V supply range
+     - The test domain runs from VLS, clamped to at most 3.0 V.
+     - tm_domain netlist. The own run that prints the largest VGS and VDS of
+       every device at VIN 3.6 V is not built yet.
+   * - R9
+     - A release at 0.35 V of VREF set by an NMOS threshold moves to about
+       0.55 V at the slow corner and -40 C, close to the settled VREF, so
+       the branch might never turn off.
+     - risks bg_startup_off and VOUT at slow_cold
+     - Release on a current ratio, a PG leg against a sink.
+     - bg_startup_off. bgstart with mismatch samples at slow_cold is a later
+       run.
+   * - R10
+     - The CPU time of the 1,080-run mismatch row rested on an unmeasured
+       estimate, and an idle-current transient from zero needs milliseconds
+       because the start-up overshoot bleeds only through the divider.
+     - risks the CI time and the iq row
+     - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
+       the drift of VOUT printed, and faults aimed at short benches.
+     - README (run time per sample), iq bench (vout_drift).
+   * - R11
+     - The noise budget left out the gain of R3/R1 on the amplifier's and
+       R1's noise, so VOUT noise is near 140 uVrms, not 60.
+     - stretch only
+     - The stretch row is printed as unmet until a VREF low-pass (about
+       1 MOhm and 30 pF, bypassed at start-up) is added.
+     - noise row (stretch).
+
+2. Findings of the second review
+================================
+
+A second reading of the plan found the cases below. Each held for the plan.
+The start-up cases were run on the bandgap alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A release at 30% of the nominal core current leaves VREF near 0.18 V
+       and both amplifier inputs near 0.33 V, where the bipolars and the
+       amplifier pair are still off. The branch lets go with nothing to
+       carry the core to its working point. A fast supply ramp can overshoot
+       this region, so only a slow ramp shows it.
+     - risks bg_startup
+     - The release threshold is set above the region where the bipolars are
+       off at -40 C, by a current ratio.
+     - own row bg_slow_ramp (bgdip bench, 1 ms ramp).
+   * - S2
+     - A release held by a latch keeps its state while VIN dips and the core
+       collapses, so the bandgap stays at zero current when VIN returns.
+     - risks every VOUT row after a supply dip
+     - No state memory in bg_startup. The release is held only by the live
+       core current, so injection resumes whenever the core collapses.
+     - own row bg_dip_restart (bgdip bench, dips to 0.6, 0.3 and 0.9 V).
+   * - S3
+     - A start-up bench that times VREF or VOUT against its own final value
+       passes when the circuit settles in a wrong state.
+     - risks startup and bg_startup
+     - The settled value is the operating point at the same corner, and the
+       run fails unless that point and the final value both lie inside the
+       VOUT window (1.164 to 1.236 V) or the matching VREF window
+       (0.582 to 0.618 V).
+     - startup and bgstart measurements and their tests.
+   * - S4
+     - An unselected IBT leg charges its closed gate towards VIN, forward
+       biases the switch PMOS, whose well is at VLS, and leaks into VLS and
+       ATEST. A switched-off IPARK leg does the same.
+     - risks test_read and VREF in test mode
+     - IBT is shunted to VSS by an NMOS driven by SELB3 while its path is
+       closed, and IPARK always flows into its copy of R3.
+     - tm_mux netlist. The testmode comparison of VREF before and after a
+       path opens is not built yet (test_read is pending).
