@@ -30,7 +30,10 @@ rten  ten 0 1k
 rtrst trst_n 0 1k
 
 * Shifter preset. With preset = 1 every shifter starts open (R2 case).
-PRESET_IC
+.ic v(xdut.xcore.sel0)={preset*3.0} v(xdut.xcore.selb0)=0
+.ic v(xdut.xcore.sel1)={preset*3.0} v(xdut.xcore.selb1)=0
+.ic v(xdut.xcore.sel2)={preset*3.0} v(xdut.xcore.selb2)=0
+.ic v(xdut.xcore.sel3)={preset*3.0} v(xdut.xcore.selb3)=0
 
 .control
 set wr_singlescale
