@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* bandgap.spice    bandgap reference and its loop-break variant
+* ------------------------------------------------------------------------------
+.include bg_core.spice
+.include bg_amp.spice
+.include bg_startup.spice
+
+* ------------------------------------------------------------------------------
+* Bandgap with the mirror gate split
+* ------------------------------------------------------------------------------
+* PGO is the amplifier output, PGI the mirror gates. bandgap joins them and
+* the loop bench breaks the loop between them.
+.subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI
+xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
+xamp     VIN VSS NA NB PGO IAMP bg_amp
+xstart   VIN VSS PGO NA NT VREF bg_startup
+
+* Dominant pole of the loop. The cap also holds the mirror gates to VIN.
+xcomp    PGO VIN cap_cmim w=90u l=90u
+.ends bandgap_open
+
+* ------------------------------------------------------------------------------
+* Bandgap
+* ------------------------------------------------------------------------------
+* A subcircuit cannot join two ports, so a short rppd link closes the loop.
+.subckt bandgap VIN VSS VREF IEA IBT IPARK
+xopen    VIN VSS VREF IEA IBT IPARK PG PG_gate bandgap_open
+xlink    PG PG_gate VSS rppd w=2u l=0.5u b=0
+.ends bandgap
