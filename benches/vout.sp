@@ -33,7 +33,7 @@ rtrst trst_n 0 1k
 op
 let vout = v(vout)
 let vref = v(xdut.xcore.vref)
-let ibg = IBG_PROBE
+let ibg = @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
 echo "vout = $&vout"
 echo "vref = $&vref"
 echo "ibg = $&ibg"

@@ -1,0 +1,42 @@
+klareg dropout bench: VOUT against a falling supply at full load
+* ------------------------------------------------------------------------------
+* dropout.sp    supply swept down from 3.6 V at iload
+* ------------------------------------------------------------------------------
+.include ../netlist/klareg.spice
+.param iload=10m
+
+* supply
+vsupply supply 0 dc {vdd}
+rsupply supply vin 0.1
+
+xdut vin 0 vout vout atest tck tdi ten trst_n klareg
+
+* bond wire and off-chip capacitor
+lbond vout bond 2n
+rbond bond esr 0.1
+resr  esr cap 10m
+cout  cap 0 1u
+
+* A plain current sink would drag VOUT below VSS once the pass device runs
+* out of headroom. This load carries iload above about 0.2 V.
+bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 40m))
+
+* tester on ATEST, test port idle
+rtester atest 0 100meg
+ctester atest 0 20p
+rtck  tck 0 1k
+rtdi  tdi 0 1k
+rten  ten 0 1k
+rtrst trst_n 0 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout)
+
+dc vsupply 3.6 1.2 -10m
+let vin = v(vin)
+let vout = v(vout)
+wrdata dropout.data vin vout
+.endc
+.end

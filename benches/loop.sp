@@ -1,0 +1,53 @@
+klareg loop bench: regulator loop gain broken at the feedback node
+* ------------------------------------------------------------------------------
+* loop.sp    klareg_open, DC-closed AC break from FBO to FBI
+* ------------------------------------------------------------------------------
+.include ../netlist/klareg.spice
+.param iload=10m
+
+* supply
+vsupply supply 0 dc {vdd}
+rsupply supply vin 0.1
+
+xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi klareg_open
+
+* The inductor closes the loop at DC and the capacitor injects the test
+* signal into FBI above about a millihertz.
+lbreak fbo fbi 1g
+cbreak fbi drive 1
+vdrive drive 0 dc 0 ac 1
+
+* bond wire and off-chip capacitor
+lbond vout bond 2n
+rbond bond esr 0.1
+resr  esr cap 10m
+cout  cap 0 1u
+
+* load at the on-chip node
+iload vout 0 dc {iload}
+
+* tester on ATEST, test port idle
+rtester atest 0 100meg
+ctester atest 0 20p
+rtck  tck 0 1k
+rtdi  tdi 0 1k
+rten  ten 0 1k
+rtrst trst_n 0 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(fbo) v(fbi)
+
+* operating point
+op
+let vout = v(vout)
+let ibg = @n.xdut.xea.xmn_in.nsg13_hv_nmos[ids]
+echo "vout_op = $&vout"
+echo "ibg = $&ibg"
+
+ac dec 50 1 1g
+let loopgain = -v(fbo) / v(fbi)
+wrdata loop.data loopgain
+.endc
+.end

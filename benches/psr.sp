@@ -1,0 +1,47 @@
+klareg psr bench: supply to output transfer at the operating point
+* ------------------------------------------------------------------------------
+* psr.sp    AC on the supply source, load at iload
+* ------------------------------------------------------------------------------
+.include ../netlist/klareg.spice
+.param iload=10m
+
+* supply, AC on the source behind its 0.1 Ohm
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vin 0.1
+
+xdut vin 0 vout vout atest tck tdi ten trst_n klareg
+
+* bond wire and off-chip capacitor
+lbond vout bond 2n
+rbond bond esr 0.1
+resr  esr cap 10m
+cout  cap 0 1u
+
+* load at the on-chip node
+iload vout 0 dc {iload}
+
+* tester on ATEST, test port idle
+rtester atest 0 100meg
+ctester atest 0 20p
+rtck  tck 0 1k
+rtdi  tdi 0 1k
+rten  ten 0 1k
+rtrst trst_n 0 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(supply)
+
+* operating point
+op
+let vout = v(vout)
+let ibg = @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
+echo "vout_op = $&vout"
+echo "ibg = $&ibg"
+
+ac dec 50 1 100meg
+let gain = v(vout) / v(supply)
+wrdata psr.data gain
+.endc
+.end
