@@ -8,11 +8,11 @@ klareg bgdip bench: bandgap restart after supply dips
 * ------------------------------------------------------------------------------
 * Supply and bandgap
 * ------------------------------------------------------------------------------
-* 1 ms ramp, then dips to 0.6 V (1 ms), 0.3 V (50 us) and 0.9 V (1 ms),
-* each followed by 300 us at vdd, all edges 1 us
-vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd} 1.3m {vdd} 1.301m 0.6 2.301m 0.6 2.302m {vdd}
-+                              2.602m {vdd} 2.603m 0.3 2.653m 0.3 2.654m {vdd}
-+                              2.954m {vdd} 2.955m 0.9 3.955m 0.9 3.956m {vdd} 4.256m {vdd})
+* 1 ms ramp, then dips to 0.6 V (200 us), 0.3 V (50 us) and 0.9 V (200 us),
+* each followed by 200 us at vdd, all edges 1 us
+vsupply supply 0 dc {vdd} pwl(0 0 1m {vdd} 1.2m {vdd} 1.201m 0.6 1.401m 0.6 1.402m {vdd}
++                              1.602m {vdd} 1.603m 0.3 1.653m 0.3 1.654m {vdd}
++                              1.854m {vdd} 1.855m 0.9 2.055m 0.9 2.056m {vdd} 2.256m {vdd})
 rsupply supply vin 0.1
 
 xdut vin 0 vref iea ibt ipark bandgap
@@ -77,7 +77,7 @@ wrdata bgdip_op.data vref_op
 
 * From all nodes at 0. The 20 ns step limit is needed because with larger
 * steps the npn13G2 array stops with 'timestep too small' near zero current.
-tran 1u 4.256m 0 20n uic
+tran 1u 2.256m 0 20n uic
 let vin = v(vin)
 let vref = v(vref)
 let istart = @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids]

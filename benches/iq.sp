@@ -28,8 +28,9 @@ set wr_vecnames
 save v(vout) i(vsupply)
 
 * The overshoot of the start bleeds only through the divider, so the run is
-* long and measure.tcl averages its last millisecond.
-tran 1u 6m uic
+* long and measure.tcl averages its last millisecond. The 200 ns step limit
+* keeps the npn13G2 array from stalling near zero current.
+tran 1u 6m 0 200n uic
 let ivin = -i(vsupply)
 let vout = v(vout)
 wrdata iq.data ivin vout

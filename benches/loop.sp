@@ -11,6 +11,10 @@ rsupply supply vin 0.1
 
 xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi klareg_open
 
+* Hint for the operating point only. The start-up benches show that the
+* circuit reaches this state from all nodes at 0.
+.nodeset v(vout)=1.2 v(xdut.vref)=0.6
+
 * The inductor closes the loop at DC and the capacitor injects the test
 * signal into FBI above about a millihertz.
 lbreak fbo fbi 1g

@@ -12,6 +12,10 @@ rsupply supply vin 0.1
 
 xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 
+* Hint for the operating point only. The start-up benches show that the
+* circuit reaches this state from all nodes at 0.
+.nodeset v(vout)=1.2 v(xdut.xcore.vref)=0.6
+
 * bond wire and off-chip capacitor
 lbond vout bond 2n
 rbond bond esr 0.1
@@ -45,8 +49,9 @@ op
 let vout_op = v(vout)
 wrdata startup_op.data vout_op
 
-* from all nodes at 0
-tran 0.1u 300u uic
+* From all nodes at 0. Without the 200 ns step limit the npn13G2 array stops
+* with 'timestep too small' near zero current.
+tran 0.1u 300u 0 200n uic
 let vin = v(vin)
 let vout = v(vout)
 wrdata startup.data vin vout
@@ -54,7 +59,7 @@ wrdata startup.data vin vout
 * every shifter preset open
 alterparam preset=1
 reset
-tran 0.1u 300u uic
+tran 0.1u 300u 0 200n uic
 let vin = v(vin)
 let vout = v(vout)
 let vls = v(xdut.xcore.vls)

@@ -12,6 +12,10 @@ rsupply supply vin 0.1
 * regulator, VDDC tied to VOUT as on the chip
 xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 
+* Hint for the operating point only. The start-up benches show that the
+* circuit reaches this state from all nodes at 0.
+.nodeset v(vout)=1.2 v(xdut.xcore.vref)=0.6
+
 * bond wire and off-chip capacitor
 lbond vout bond 2n
 rbond bond esr 0.1
