@@ -13,7 +13,8 @@ xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi klareg_open
 
 * Hint for the operating point only. The start-up benches show that the
 * circuit reaches this state from all nodes at 0.
-.nodeset v(vout)=1.2 v(xdut.vref)=0.6
+.nodeset v(vout)=1.2 v(xdut.vref)=0.6 v(xdut.pgate)={vdd-0.9} v(xdut.vls)={min(vdd, 2.9)}
++        v(xdut.xbandgap.pg)={vdd-1.05} v(xdut.xbandgap.pg_gate)={vdd-1.05} v(xdut.clr)=0
 
 * The inductor closes the loop at DC and the capacitor injects the test
 * signal into FBI above about a millihertz.

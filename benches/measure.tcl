@@ -326,12 +326,15 @@ proc measure::within {what value low high} {
 # rises through 99% of its final value and lasts until it falls below that
 # level again, or to the end of the run. Each time is measured from the start
 # of its event to the last moment the signal lies outside tolerance times the
-# reference, and a signal that ends an event outside the band fails.
+# reference, and a signal that ends an event outside the band fails. The next
+# falling supply edge couples into the signal at once, so an event is judged
+# only up to its last sample with the supply within 0.1% of its final value.
 proc measure::restart_times {times supplies values reference tolerance} {
     if {$reference <= 0} {
         error "the settled value $reference is not positive"
     }
     set level [expr {0.99 * [lindex $supplies end]}]
+    set steady [expr {0.999 * [lindex $supplies end]}]
     if {$level <= 0} {
         error "the supply ends at [lindex $supplies end]"
     }
@@ -361,6 +364,9 @@ proc measure::restart_times {times supplies values reference tolerance} {
     set results {}
     foreach event $events {
         lassign $event first last begin
+        while {$last > $first && [lindex $supplies $last] < $steady} {
+            incr last -1
+        }
         set end [lindex $times $last]
         if {abs([lindex $values $last] - $reference) > $band} {
             error "never restarted: [lindex $values $last] at [expr {$end * 1e6}] us, not within [expr {100.0 * $tolerance}]% of $reference"
