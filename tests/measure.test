@@ -348,6 +348,19 @@ test restart-known "each return settles in tau ln 100" -body {
     list [llength $measured] $errors
 } -result {3 {1 1 1}}
 
+test restart-falling-edge "the falling supply edge does not count" -body {
+    set events {{10e-6 200e-6 10e-6} {300e-6 end 20e-6}}
+    lassign [dipping $events 600e-6] times supplies values
+    # the signal follows the supply down at once on the first falling edge
+    set coupled {}
+    foreach t $times s $supplies v $values {
+        lappend coupled [expr {$t > 200e-6 && $t < 202e-6 ? $v - 0.8 * (1.6 - $s) : $v}]
+    }
+    set measured [measure::restart_times $times $supplies $coupled 0.6 0.01]
+    list [expr {abs([lindex $measured 0] - [restart_expected 10e-6]) < 0.2e-6}] \
+         [expr {abs([lindex $measured 1] - [restart_expected 20e-6]) < 0.2e-6}]
+} -result {1 1}
+
 test restart-stuck "a dip after which the output stays low fails" -body {
     set events {{10e-6 200e-6 10e-6} {300e-6 500e-6 0} {600e-6 end 20e-6}}
     lassign [dipping $events 900e-6] times supplies values
