@@ -386,6 +386,15 @@ proc measure::restart_times {times supplies values reference tolerance} {
     return $results
 }
 
+# A transient that ngspice aborted still leaves its data, so the run must
+# reach the time that its deck asks for.
+proc measure::lasts {times duration what} {
+    set end [lindex $times end]
+    if {$end < 0.999 * $duration} {
+        error "$what stops at [format %.4g [expr {$end * 1e6}]] us, not [format %.4g [expr {$duration * 1e6}]] us"
+    }
+}
+
 # Mean over the last tenth of the run
 proc measure::final_mean {times values} {
     set end [lindex $times end]
@@ -507,6 +516,7 @@ proc measure::bench {name folder} {
         }
         step {
             set data [table [file join $folder step.data]]
+            lasts [scale $data] 20e-6 "the load step"
             print undershoot [undershoot [scale $data] [column $data vout] [column $data iload]]
         }
         dropout {
@@ -518,11 +528,13 @@ proc measure::bench {name folder} {
             set reference [within "VOUT at the operating point" [lindex [column $point vout_op] 0] \
                                {*}$vout_window]
             set data [table [file join $folder startup.data]]
+            lasts [scale $data] 300e-6 "the start-up"
             within "final VOUT" [lindex [column $data vout] end] {*}$vout_window
             set time [settle_time [scale $data] [column $data vin] [column $data vout] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
 
             set preset [table [file join $folder startup_preset.data]]
+            lasts [scale $preset] 300e-6 "the preset start-up"
             print preset_paths_open [open_paths $preset]
             print preset_settled [ends_within [column $preset vout] $reference 0.01]
         }
@@ -531,6 +543,7 @@ proc measure::bench {name folder} {
             set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
                                {*}$vref_window]
             set data [table [file join $folder bgstart.data]]
+            lasts [scale $data] 150e-6 "the bandgap start-up"
             within "final VREF" [lindex [column $data vref] end] {*}$vref_window
             set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
@@ -541,6 +554,7 @@ proc measure::bench {name folder} {
             set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
                                {*}$vref_window]
             set data [table [file join $folder bgdip.data]]
+            lasts [scale $data] 2.256e-3 "the dip run"
             set times [restart_times [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             if {[llength $times] < 2} {
                 error "the supply returns [llength $times] times, so the run has no dip"

@@ -361,6 +361,14 @@ test restart-falling-edge "the falling supply edge does not count" -body {
          [expr {abs([lindex $measured 1] - [restart_expected 20e-6]) < 0.2e-6}]
 } -result {1 1}
 
+test lasts-full "a run that reaches its stop time passes" -body {
+    measure::lasts {0 100e-6 299.9e-6} 300e-6 "the start-up"
+} -result {}
+
+test lasts-aborted "a run that ngspice aborted fails" -body {
+    measure::lasts {0 10e-6 17.5e-6} 300e-6 "the start-up"
+} -returnCodes error -result "the start-up stops at 17.5 us, not 300 us"
+
 test restart-stuck "a dip after which the output stays low fails" -body {
     set events {{10e-6 200e-6 10e-6} {300e-6 500e-6 0} {600e-6 end 20e-6}}
     lassign [dipping $events 900e-6] times supplies values
@@ -493,7 +501,7 @@ test command-bgstart "start-up figures from files" -body {
 } -match regexp -result {settle_time = 65\.[0-9]+\nstartup_current = 0\.02}
 
 proc dip_files {folder events vref_op} {
-    lassign [dipping $events 900e-6] times supplies values
+    lassign [dipping $events 2.3e-3] times supplies values
     set text " time vin vref istart\n"
     foreach t $times s $supplies v $values {
         append text " $t $s $v 0.0\n"
@@ -517,6 +525,22 @@ test command-bgdip-no-dip "a run without a dip fails" -body {
     dip_files $scratch/bgdip3 {{10e-6 end 10e-6}} 0.6
     catch {exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip3} message
     string match "*so the run has no dip*" $message
+} -result 1
+
+test command-bgstart-aborted "a start-up cut short by ngspice fails" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        if {$t > 100e-6} {
+            break
+        }
+        append text " $t $s [expr {$v / 2.0}] 0.0\n"
+    }
+    file mkdir $scratch/bgstart_short
+    write_file $scratch/bgstart_short/bgstart.data $text
+    write_file $scratch/bgstart_short/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_short} message
+    string match "*the bandgap start-up stops at 100 us, not 150 us*" $message
 } -result 1
 
 test command-bgstart-wrong-state "an operating point outside the VREF window fails" -body {
