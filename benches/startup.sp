@@ -50,9 +50,9 @@ op
 let vout_op = v(vout)
 wrdata startup_op.data vout_op
 
-* From all nodes at 0. Without the 200 ns step limit the npn13G2 array stops
+* From all nodes at 0. Without the 100 ns step limit the npn13G2 array stops
 * with 'timestep too small' near zero current.
-tran 0.1u 300u 0 200n uic
+tran 0.1u 300u 0 100n uic
 let vin = v(vin)
 let vout = v(vout)
 wrdata startup.data vin vout
@@ -60,7 +60,7 @@ wrdata startup.data vin vout
 * every shifter preset open
 alterparam preset=1
 reset
-tran 0.1u 300u 0 200n uic
+tran 0.1u 300u 0 100n uic
 let vin = v(vin)
 let vout = v(vout)
 let vls = v(xdut.xcore.vls)
