@@ -137,9 +137,9 @@ by VDDC. At VIN 1.6 V these devices are off, so the nodes of the strings were
 set only by leakage, and the operating point of the whole regulator failed in
 gmin and source stepping. The transient fallback then reported VOUT near
 0.56 V with the output capacitor still charging. The detector now uses a pull-up
-string whose gates are at VSS, so every node conducts, and the operating
-point converges by dynamic gmin stepping at VIN 1.6, 3.3 and 3.6 V and both
-loads at typical.
+string whose gates are at VSS, so every node conducts. The operating point
+then converged by dynamic gmin stepping at typical with VIN 1.6 and 3.6 V and
+both loads, while VIN 3.3 V at 10 mA still needed the hints of note 4.1.
 
 3.4 False node voltages on long PMOS devices
 --------------------------------------------
