@@ -64,7 +64,8 @@ With a dip to 0.6 V that lasted 1 ms, the bgdip bench at typical stopped with
 VIN towards 2.4 V on the return edge before the array stalled. With dips of
 200 us to 0.6 V, 50 us to 0.3 V and 200 us to 0.9 V, each with 1 us edges,
 the run completes at typical and VREF is back within 1% in 3.96 us (VIN
-1.6 V) and 4.45 us (VIN 3.6 V). A dip of 1 ms has not been run again since,
+1.6 V) and 4.45 us (VIN 3.6 V). At slow_cold with VIN 3.6 V the run still
+stops, at 1.653 ms on the return from the dip to 0.3 V. A dip of 1 ms has not been run again since,
 and the overshoot on the return edge is not understood yet.
 
 1.7 VREF follows a fast supply edge

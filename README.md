@@ -114,8 +114,9 @@ with `signoff sim signoff/klareg.toml vout --corner slow_cold --samples 2
 without mismatch and two samples) in 23.4 s of wall time while three other
 simulations shared the machine. The plan allows at most 5 s a run, so that
 the 1,080 runs of the mismatch row fit in 12 minutes on eight cores. At
-7.8 s the row takes about 18 minutes. A run whose operating point does not converge is cut off after one minute,
-because the transient fallback of ngspice would run on for minutes.
+7.8 s the row takes about 18 minutes. A run whose operating point does not
+converge is cut off after 30 s, because the transient fallback of ngspice
+would run on for minutes.
 
 ## 6. Documents
 
