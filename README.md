@@ -116,7 +116,8 @@ simulations shared the machine. The plan allows at most 5 s a run, so that
 the 1,080 runs of the mismatch row fit in 12 minutes on eight cores. At
 7.8 s the row takes about 18 minutes. A run whose operating point does not
 converge is cut off after 30 s, because the transient fallback of ngspice
-would run on for minutes.
+would run on for minutes. The whole of `.ci/run` took 29.5 minutes of wall
+time on eight cores, of which the sign-off run took 29.4 minutes.
 
 ## 6. Documents
 
