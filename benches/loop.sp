@@ -47,7 +47,7 @@ save v(vout) v(fbo) v(fbi)
 * operating point
 op
 let vout = v(vout)
-let ibg = @n.xdut.xea.xmn_in.nsg13_hv_nmos[ids]
+let ibg = 4 * @n.xdut.xbandgap.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
 echo "vout_op = $&vout"
 echo "ibg = $&ibg"
 

@@ -295,22 +295,25 @@ proc measure::settle_time {times supplies values reference tolerance} {
     if {abs($last - $reference) > $band} {
         error "never settled: ends at $last, not within [expr {100.0 * $tolerance}]% of $reference"
     }
-    set outside -1
-    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $values $i] - $reference) > $band} {
-            set outside $i
-            break
-        }
-    }
-    if {$outside < 0} {
+    set crossing [band_entry $times $values $reference $band 0 [expr {$count - 1}]]
+    if {$crossing eq ""} {
         return 0.0
     }
-    set next [expr {$outside + 1}]
-    set v0 [lindex $values $outside]
-    set v1 [lindex $values $next]
-    set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
-    set crossing [interpolate $v0 [lindex $times $outside] $v1 [lindex $times $next] $edge]
     return [expr {max(0.0, $crossing - $start)}]
+}
+
+# Time at which the signal last enters the band around the reference, between
+# samples first and last, the last lying inside it; empty if never outside
+proc measure::band_entry {times values reference band first last} {
+    for {set i $last} {$i > $first} {incr i -1} {
+        set v0 [lindex $values [expr {$i - 1}]]
+        if {abs($v0 - $reference) > $band} {
+            set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
+            return [interpolate $v0 [lindex $times [expr {$i - 1}]] \
+                        [lindex $values $i] [lindex $times $i] $edge]
+        }
+    }
+    return {}
 }
 
 # A value that lies outside the window fails the run, so a start-up that ends in
@@ -371,15 +374,9 @@ proc measure::restart_times {times supplies values reference tolerance} {
         if {abs([lindex $values $last] - $reference) > $band} {
             error "never restarted: [lindex $values $last] at [expr {$end * 1e6}] us, not within [expr {100.0 * $tolerance}]% of $reference"
         }
-        set settled $begin
-        for {set i $last} {$i > $first} {incr i -1} {
-            set v0 [lindex $values [expr {$i - 1}]]
-            if {abs($v0 - $reference) > $band} {
-                set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
-                set settled [interpolate $v0 [lindex $times [expr {$i - 1}]] \
-                                 [lindex $values $i] [lindex $times $i] $edge]
-                break
-            }
+        set settled [band_entry $times $values $reference $band $first $last]
+        if {$settled eq ""} {
+            set settled $begin
         }
         lappend results [expr {max(0.0, $settled - $begin)}]
     }
@@ -393,6 +390,19 @@ proc measure::lasts {times duration what} {
     if {$end < 0.999 * $duration} {
         error "$what stops at [format %.4g [expr {$end * 1e6}]] us, not [format %.4g [expr {$duration * 1e6}]] us"
     }
+}
+
+# The operating point of a start-up bench, which must lie in its window
+proc measure::reference {folder file name what window} {
+    set point [table [file join $folder $file] 1]
+    return [within $what [lindex [column $point $name] 0] {*}$window]
+}
+
+# A transient's data, which must reach the stop time of its deck
+proc measure::transient {folder file duration what} {
+    set data [table [file join $folder $file]]
+    lasts [scale $data] $duration $what
+    return $data
 }
 
 # Mean over the last tenth of the run
@@ -515,8 +525,7 @@ proc measure::bench {name folder} {
             print psr_10k [rejection_at [scale $data] [column $data gain] [column $data gain:im] 1e4]
         }
         step {
-            set data [table [file join $folder step.data]]
-            lasts [scale $data] 20e-6 "the load step"
+            set data [transient $folder step.data 20e-6 "the load step"]
             print undershoot [undershoot [scale $data] [column $data vout] [column $data iload]]
         }
         dropout {
@@ -524,37 +533,27 @@ proc measure::bench {name folder} {
             print dropout [dropout [column $data vin] [column $data vout]]
         }
         startup {
-            set point [table [file join $folder startup_op.data] 1]
-            set reference [within "VOUT at the operating point" [lindex [column $point vout_op] 0] \
-                               {*}$vout_window]
-            set data [table [file join $folder startup.data]]
-            lasts [scale $data] 300e-6 "the start-up"
+            set reference [reference $folder startup_op.data vout_op "VOUT at the operating point" $vout_window]
+            set data [transient $folder startup.data 300e-6 "the start-up"]
             within "final VOUT" [lindex [column $data vout] end] {*}$vout_window
             set time [settle_time [scale $data] [column $data vin] [column $data vout] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
 
-            set preset [table [file join $folder startup_preset.data]]
-            lasts [scale $preset] 300e-6 "the preset start-up"
+            set preset [transient $folder startup_preset.data 300e-6 "the preset start-up"]
             print preset_paths_open [open_paths $preset]
             print preset_settled [ends_within [column $preset vout] $reference 0.01]
         }
         bgstart {
-            set point [table [file join $folder bgstart_op.data] 1]
-            set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
-                               {*}$vref_window]
-            set data [table [file join $folder bgstart.data]]
-            lasts [scale $data] 150e-6 "the bandgap start-up"
+            set reference [reference $folder bgstart_op.data vref_op "VREF at the operating point" $vref_window]
+            set data [transient $folder bgstart.data 150e-6 "the bandgap start-up"]
             within "final VREF" [lindex [column $data vref] end] {*}$vref_window
             set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
             print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
         }
         bgdip {
-            set point [table [file join $folder bgdip_op.data] 1]
-            set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] \
-                               {*}$vref_window]
-            set data [table [file join $folder bgdip.data]]
-            lasts [scale $data] 2.256e-3 "the dip run"
+            set reference [reference $folder bgdip_op.data vref_op "VREF at the operating point" $vref_window]
+            set data [transient $folder bgdip.data 2.256e-3 "the dip run"]
             set times [restart_times [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             if {[llength $times] < 2} {
                 error "the supply returns [llength $times] times, so the run has no dip"

@@ -40,7 +40,7 @@ rtrst trst_n 0 1k
 * operating point
 op
 let vout = v(vout)
-let ibg = @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
+let ibg = 4 * @n.xdut.xcore.xbandgap.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
 echo "vout_op = $&vout"
 echo "ibg = $&ibg"
 

@@ -43,7 +43,7 @@ save v(vout) i(vsense)
 * operating point
 op
 let vout_op = v(vout)
-let ibg = @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
+let ibg = 4 * @n.xdut.xcore.xbandgap.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
 echo "vout_op = $&vout_op"
 echo "ibg = $&ibg"
 

@@ -38,7 +38,8 @@ rtrst trst_n 0 1k
 op
 let vout = v(vout)
 let vref = v(xdut.xcore.vref)
-let ibg = @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
+* core leg current, four mirror units
+let ibg = 4 * @n.xdut.xcore.xbandgap.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
 echo "vout = $&vout"
 echo "vref = $&vref"
 echo "ibg = $&ibg"

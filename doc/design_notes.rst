@@ -7,8 +7,12 @@ klareg design notes
 =====================
 
 Each note gives a failure that was met while the blocks were designed, its
-cause and its fix. Figures come from schematic simulations at the corner
-named, unless a note says otherwise.
+cause and its fix. Figures come from the schematic with estimated wire
+loads. Where a note names a bench, the figure comes from that bench under
+`signoff sim` or from the CI sign-off run. The other figures come from
+scratch decks of one block or of the whole circuit, run in plain ngspice at
+the corner named while the block was designed; those decks are not part of
+the project.
 
 1. Bandgap
 ==========
@@ -142,13 +146,24 @@ string whose gates are at VSS, so every node conducts. The operating point
 then converged by dynamic gmin stepping at typical with VIN 1.6 and 3.6 V and
 both loads, while VIN 3.3 V at 10 mA still needed the hints of note 4.1.
 
-3.4 False node voltages on long PMOS devices
+3.4 Preset start-up weaker than intended
+----------------------------------------
+
+The startup bench presets every shifter output to 3.0 V by .ic, but with
+uic VLS starts at 0 V, so the preset charge drains into VLS within about
+50 ns. The shifters then lean open until VLS reaches about 0.6 V, and CLR
+clears them by about 0.7 V. The case shows CLR clearing shifters that lean
+open on a rising VLS, not shifters latched open at full VLS. Presetting VLS
+as well made ngspice fail at the first time point, so this stronger case is
+not run yet.
+
+3.5 False node voltages on long PMOS devices
 --------------------------------------------
 
 The hv PMOS model gives false voltages of about -8 V on fast edges at L of
 30 um and more. Every long device is a string of 20 um units.
 
-3.5 Detector trip too close to the lowest VDDC
+3.6 Detector trip too close to the lowest VDDC
 ----------------------------------------------
 
 In the first detector the release sat at 1.03 V at the slow corner, -40 C

@@ -40,7 +40,9 @@ will.
      - tm_domain asserts CLR while VDDC is below about 0.9 V, and CLR forces
        every shifter closed.
      - startup row, and the own rows startup_preset_closed and
-       startup_preset_settled (every shifter preset open by .ic).
+       startup_preset_settled (every shifter preset open by .ic). The
+       preset drains into VLS, which starts at 0 V, so a shifter latched
+       open at full VLS is not shown yet (listed as preset_strength).
    * - R3
      - The bandgap's mirror legs source current, while the PMOS tail of
        ldo_ea needs a sunk reference, so the tail and VOUT were 0.
@@ -102,7 +104,8 @@ will.
      - risks the CI time and the iq row
      - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
        the drift of VOUT printed, and faults aimed at short benches.
-     - README (run time per sample), iq bench (vout_drift).
+     - README (run time per sample, 7.8 s, above the 5 s aim and listed as
+       run_time), iq bench (vout_drift).
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.

@@ -63,9 +63,10 @@ corners they name.
 | startup_preset_closed (own) | shifters preset open | 0 paths | 0 paths | met |
 | startup_preset_settled (own) | shifters preset open | 1 | 1 | met |
 
-At the operating point the bandgap gives VREF = 0.5937 V, and its IEA leg,
-which the vout bench prints beside VOUT to show a wrong state, carries
-1.496 uA. The noise row is a stretch goal, printed and gating nothing. The
+At the operating point the bandgap gives VREF = 0.5937 V, and one core leg
+carries 2.993 uA (`signoff sim signoff/klareg.toml vout --corner typical`).
+The vout, loop, psr, step and noise benches print that current as ibg
+beside their figures, so a zero-current state is seen. The noise row is a stretch goal, printed and gating nothing. The
 bandgap dominates the noise, and the VREF low-pass that would meet it is not
 built.
 
