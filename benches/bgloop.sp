@@ -21,47 +21,8 @@ vdrive   drive 0   dc 0 ac 1
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* ldo_ea input diode for IEA
-xea_in   iea  iea  0   0   sg13_hv_nmos w=4u  l=10u as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-
-* IBT shunted to VSS by tm_mux in normal mode
-rbt      ibt  0    1k
-
-* IPARK into the 4 x R3 copy of tm_mux
-.subckt r3_copy a b vss
-xu01 a   n01 vss rppd w=0.5u l=16u b=0
-xu02 n01 n02 vss rppd w=0.5u l=16u b=0
-xu03 n02 n03 vss rppd w=0.5u l=16u b=0
-xu04 n03 n04 vss rppd w=0.5u l=16u b=0
-xu05 n04 n05 vss rppd w=0.5u l=16u b=0
-xu06 n05 n06 vss rppd w=0.5u l=16u b=0
-xu07 n06 n07 vss rppd w=0.5u l=16u b=0
-xu08 n07 n08 vss rppd w=0.5u l=16u b=0
-xu09 n08 n09 vss rppd w=0.5u l=16u b=0
-xu10 n09 n10 vss rppd w=0.5u l=16u b=0
-xu11 n10 n11 vss rppd w=0.5u l=16u b=0
-xu12 n11 n12 vss rppd w=0.5u l=16u b=0
-xu13 n12 n13 vss rppd w=0.5u l=16u b=0
-xu14 n13 n14 vss rppd w=0.5u l=16u b=0
-xu15 n14 n15 vss rppd w=0.5u l=16u b=0
-xu16 n15 n16 vss rppd w=0.5u l=16u b=0
-xu17 n16 n17 vss rppd w=0.5u l=16u b=0
-xu18 n17 n18 vss rppd w=0.5u l=16u b=0
-xu19 n18 n19 vss rppd w=0.5u l=16u b=0
-xu20 n19 n20 vss rppd w=0.5u l=16u b=0
-xu21 n20 n21 vss rppd w=0.5u l=16u b=0
-xu22 n21 n22 vss rppd w=0.5u l=16u b=0
-xu23 n22 n23 vss rppd w=0.5u l=16u b=0
-xu24 n23 b   vss rppd w=0.5u l=16u b=0
-.ends r3_copy
-xpark1   ipark park1 0  r3_copy
-xpark2   park1 park2 0  r3_copy
-xpark3   park2 park3 0  r3_copy
-xpark4   park3 0     0  r3_copy
-
-* VREF wire and the ldo_ea input gate, its channel near VIN
-xwire    vref 0 cparasitic c=60f
-xea_gate vin  vref vin vin sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+.include bandgap_loads.inc
+xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
 set wr_singlescale
