@@ -88,7 +88,9 @@ will.
      - risks the 3.6 V supply range
      - The test domain runs from VLS, clamped to at most 3.0 V.
      - tm_domain netlist. The own run that prints the largest VGS and VDS of
-       every device at VIN 3.6 V is not built yet.
+       every device at VIN 3.6 V is not built yet. Reading the netlists
+       shows that the bg_startup kick devices, with gates at VSS and sources
+       at VIN, still see 3.6 V (listed as device_voltages).
    * - R9
      - A release at 0.35 V of VREF set by an NMOS threshold moves to about
        0.55 V at the slow corner and -40 C, close to the settled VREF, so
