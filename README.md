@@ -41,7 +41,10 @@ otherwise). Every figure comes from the schematic netlists with estimated
 wire loads, none from a layout, and was made by one run of `make bench` on
 the netlists and benches of this commit (`signoff sim` of every bench at
 `--corner typical --samples 0`). The rows run at typical alone here, whatever
-corners they name.
+corners they name. The bandgap benches got their shared loads after that
+run, so the bg_dip_restart figures come from the CI sign-off run of this
+commit at typical; the other bandgap figures are equal there to the digits
+shown.
 
 | Row | Condition | Limit | Figure | Status |
 |-----|-----------|-------|--------|--------|
@@ -59,7 +62,7 @@ corners they name.
 | bg_startup | VIN 1.6 and 3.6 V | at most 100 us | 12.9 and 10.2 us | met |
 | bg_startup_off | VIN 1.6 and 3.6 V | at most 0.1 uA | 2.5e-7 and 5.9e-7 uA | met |
 | bg_slow_ramp (own) | 1 ms ramp, VIN 1.6 and 3.6 V | at most 100 us | 0 and 0 us | met |
-| bg_dip_restart (own) | dips to 0.6, 0.3, 0.9 V | at most 100 us | 3.96 and 4.45 us | met |
+| bg_dip_restart (own) | dips to 0.6, 0.3, 0.9 V | at most 100 us | 4.00 and 4.46 us | met |
 | startup_preset_closed (own) | shifters preset open | 0 paths | 0 paths | met |
 | startup_preset_settled (own) | shifters preset open | 1 | 1 | met |
 
