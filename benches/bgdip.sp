@@ -24,6 +24,8 @@ xdut vin 0 vref iea ibt ipark bandgap
 xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
+* operating point without the transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vref) @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]

@@ -25,6 +25,8 @@ vdrive   drive 0   dc 0 ac 1
 xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
+* operating point without the transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 op

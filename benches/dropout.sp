@@ -35,6 +35,8 @@ rten  ten 0 1k
 rtrst trst_n 0 1k
 
 .control
+* operating point without the transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)

@@ -40,6 +40,8 @@ rten  ten 0 1k
 rtrst trst_n 0 1k
 
 .control
+* operating point without the transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(fbo) v(fbi)

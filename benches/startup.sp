@@ -41,6 +41,8 @@ rtrst trst_n 0 1k
 .ic v(xdut.xcore.sel3)={preset*3.0} v(xdut.xcore.selb3)=0
 
 .control
+* operating point without the transient fallback
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(xdut.xcore.sel0) v(xdut.xcore.sel1) v(xdut.xcore.sel2) v(xdut.xcore.sel3) v(xdut.xcore.vls)
