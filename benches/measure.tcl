@@ -433,6 +433,42 @@ proc measure::ends_within {values reference tolerance} {
 }
 
 # ------------------------------------------------------------------------------
+# Supply ramps and dips
+# ------------------------------------------------------------------------------
+
+proc measure::peak {values} {
+    if {![llength $values]} {
+        error "no samples"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Largest difference between two signals over the samples where the supply
+# lies within 0.1% of its final value
+proc measure::steady_difference {supplies values copies} {
+    if {[llength $values] != [llength $supplies] || [llength $copies] != [llength $supplies]} {
+        error "the signals have [llength $supplies], [llength $values] and [llength $copies] samples"
+    }
+    set steady [expr {0.999 * [lindex $supplies end]}]
+    if {$steady <= 0} {
+        error "the supply ends at [lindex $supplies end]"
+    }
+    set largest {}
+    foreach supply $supplies value $values copy $copies {
+        if {$supply >= $steady} {
+            set difference [expr {abs($value - $copy)}]
+            if {$largest eq {} || $difference > $largest} {
+                set largest $difference
+            }
+        }
+    }
+    if {$largest eq {}} {
+        error "the supply never settles"
+    }
+    return $largest
+}
+
+# ------------------------------------------------------------------------------
 # Quiescent current
 # ------------------------------------------------------------------------------
 
@@ -551,16 +587,23 @@ proc measure::bench {name folder} {
             print settle_time [expr {$time * 1e6}]
             print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
         }
-        bgdip {
-            set reference [reference $folder bgdip_op.data vref_op "VREF at the operating point" $vref_window]
-            set data [transient $folder bgdip.data 2.256e-3 "the dip run"]
-            set times [restart_times [scale $data] [column $data vin] [column $data vref] $reference 0.01]
-            if {[llength $times] < 2} {
-                error "the supply returns [llength $times] times, so the run has no dip"
+        supply {
+            set point [table [file join $folder supply_op.data] 1]
+            set reference [within "VOUT at the operating point" [lindex [column $point vout_op] 0] {*}$vout_window]
+            set load [lindex [column $point iload_op] 0]
+            set data [transient $folder supply.data [lindex [column $point stop] 0] "the supply run"]
+            print vout_peak [peak [column $data vout]]
+            print vref_peak [peak [column $data vref]]
+            print vref_shift [expr {[steady_difference [column $data vin] [column $data vref] [column $data copy]] * 1e3}]
+
+            # with no load an overshoot bleeds only through the divider
+            if {$load > 0} {
+                set times [restart_times [scale $data] [column $data vin] [column $data vout] $reference 0.01]
+                if {[llength $times] < 3} {
+                    error "the supply returns [llength $times] times, not 3"
+                }
+                print recovery [expr {[tcl::mathfunc::max {*}$times] * 1e6}]
             }
-            print slow_ramp_settle [expr {[lindex $times 0] * 1e6}]
-            print dip_restart [expr {[tcl::mathfunc::max {*}[lrange $times 1 end]] * 1e6}]
-            print dips [expr {[llength $times] - 1}]
         }
         iq {
             set data [table [file join $folder iq.data]]

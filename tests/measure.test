@@ -405,6 +405,79 @@ test ends-within "1% band around the reference" -body {
 } -result {1 1 0}
 
 # ------------------------------------------------------------------------------
+# Supply ramps and dips
+# ------------------------------------------------------------------------------
+
+test peak-first "the largest value first" -body {
+    measure::peak {1.31 1.2 -0.4 1.25}
+} -result 1.31
+
+test peak-last "the largest value last" -body {
+    measure::peak {-0.4 1.2 1.25 1.31}
+} -result 1.31
+
+test peak-empty "no samples fail" -body {
+    measure::peak {}
+} -returnCodes error -result "no samples"
+
+test steady-difference-above "the copy above and the largest first, only settled samples count" -body {
+    format %.4f [measure::steady_difference {0.5 1.6 1.6 1.6} {0.9 0.600 0.601 0.600} {0.2 0.604 0.601 0.603}]
+} -result 0.0040
+
+test steady-difference-below "the copy below and the largest last" -body {
+    format %.4f [measure::steady_difference {0.5 1.6 1.6 1.6} {0.9 0.600 0.601 0.600} {0.2 0.597 0.601 0.596}]
+} -result 0.0040
+
+test steady-difference-lengths "signals of unequal length fail" -body {
+    measure::steady_difference {1.6 1.6} {0.6 0.6} {0.6}
+} -returnCodes error -match glob -result "the signals have 2, 2 and 1 samples"
+
+test steady-difference-unsettled "a supply that ends low fails" -body {
+    measure::steady_difference {1.6 0.0} {0.6 0.0} {0.6 0.0}
+} -returnCodes error -match glob -result "the supply ends at 0.0"
+
+# VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at 400 us,
+# and a copy 2 mV above the dip signal
+proc supply_files {folder events load {vout_op 1.2}} {
+    lassign [dipping $events 900e-6] times supplies values
+    set text " time vin vout vref copy\n"
+    foreach t $times s $supplies v $values {
+        set vref [expr {$t > 400e-6 && $t < 401e-6 ? 0.64 : $v}]
+        append text " $t $s [expr {2.0 * $v}] $vref [expr {$v + 0.002}]\n"
+    }
+    file mkdir $folder
+    write_file $folder/supply.data $text
+    write_file $folder/supply_op.data " vin vout_op iload_op stop\n 1.6 $vout_op $load 900e-6\n"
+}
+
+test command-supply-worst-last "peaks, copy difference and the slowest recovery last" -body {
+    supply_files $scratch/supply1 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 1e-3
+    exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply1
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38\nrecovery = 92\.[0-9]+}
+
+test command-supply-worst-first "the slowest recovery first" -body {
+    supply_files $scratch/supply2 {{10e-6 200e-6 20e-6} {300e-6 500e-6 5e-6} {600e-6 end 10e-6}} 1e-3
+    exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply2
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38\nrecovery = 92\.[0-9]+}
+
+test command-supply-no-load "no recovery figure without a load" -body {
+    supply_files $scratch/supply3 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0
+    exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply3
+} -match regexp -result {^vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38$}
+
+test command-supply-two-events "a run with one dip fails at 1 mA" -body {
+    supply_files $scratch/supply4 {{10e-6 200e-6 10e-6} {300e-6 end 5e-6}} 1e-3
+    catch {exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply4} message
+    string match "*the supply returns 2 times, not 3*" $message
+} -result 1
+
+test command-supply-wrong-state "an operating point outside the VOUT window fails" -body {
+    supply_files $scratch/supply5 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 1e-3 0.56
+    catch {exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply5} message
+    string match "*VOUT at the operating point is 0.56, outside*" $message
+} -result 1
+
+# ------------------------------------------------------------------------------
 # Quiescent current
 # ------------------------------------------------------------------------------
 
@@ -499,33 +572,6 @@ test command-bgstart "start-up figures from files" -body {
     write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
 } -match regexp -result {settle_time = 65\.[0-9]+\nstartup_current = 0\.02}
-
-proc dip_files {folder events vref_op} {
-    lassign [dipping $events 2.3e-3] times supplies values
-    set text " time vin vref istart\n"
-    foreach t $times s $supplies v $values {
-        append text " $t $s $v 0.0\n"
-    }
-    file mkdir $folder
-    write_file $folder/bgdip.data $text
-    write_file $folder/bgdip_op.data " vref_op vref_op\n $vref_op $vref_op\n"
-}
-
-test command-bgdip-worst-last "the slower restart last" -body {
-    dip_files $scratch/bgdip1 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0.6
-    exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip1
-} -match regexp -result {slow_ramp_settle = 46\.[0-9]+\ndip_restart = 92\.[0-9]+\ndips = 2}
-
-test command-bgdip-worst-first "the slower restart first" -body {
-    dip_files $scratch/bgdip2 {{10e-6 200e-6 10e-6} {300e-6 500e-6 20e-6} {600e-6 end 5e-6}} 0.6
-    exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip2
-} -match regexp -result {slow_ramp_settle = 46\.[0-9]+\ndip_restart = 92\.[0-9]+\ndips = 2}
-
-test command-bgdip-no-dip "a run without a dip fails" -body {
-    dip_files $scratch/bgdip3 {{10e-6 end 10e-6}} 0.6
-    catch {exec tclsh [file join $here .. benches measure.tcl] bgdip $scratch/bgdip3} message
-    string match "*so the run has no dip*" $message
-} -result 1
 
 test command-bgstart-aborted "a start-up cut short by ngspice fails" -body {
     lassign [settling 20e-6 10e-6] times supplies values
