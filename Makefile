@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart supply
 TYPICAL  := build/typical
 
-.PHONY: all netlist bench test signoff tcltest clean
+.PHONY: all netlist bench crossings test signoff tcltest clean
 
 all: netlist
 
@@ -17,11 +17,18 @@ all: netlist
 # ------------------------------------------------------------------------------
 # The npn array section of bg_core.spice is typed out by bg_array.tcl. The
 # sign-off run compares the committed file with this one.
-netlist: build/netlist/bg_core.spice
+netlist: build/netlist/bg_core.spice build/bench/device_nodes.inc
 
 build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 	mkdir -p build/netlist
 	tclsh netlist/bg_array.tcl netlist/bg_core.spice $@
+
+# Terminal nodes of every MOS and npn, saved by the devices bench
+build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice)
+	mkdir -p build/bench
+	tclsh benches/devices.tcl saves netlist/klareg.spice \
+	    "xdut vin 0 vout vout atest tck tdi ten trst_n klareg" > $@.part
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -32,6 +39,19 @@ bench: netlist
 	    -j $(JOBS) --out $(TYPICAL); \
 	status=$$?; \
 	cat $(TYPICAL)/spec/table.md; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside the sign-off
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_cold_low ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
+
+crossings: netlist
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/crossings.toml vout loop bgstart startup --corner $$corner \
+	        --samples 0 --at iload=0.1m,10m -j $(JOBS) --out build/crossings/$$corner || status=1; \
+	done; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
