@@ -435,7 +435,7 @@ proc mirror_ends {units y0} {
 
 set below [track_count [mirror_ends $mirror_units_x 0] bottom]
 set tap_low [expr {$resistor_end + $block_gap + 1.0}]
-set mirror_y [expr {$tap_low + 1.5 + $below * $track_pitch + 1.2}]
+set mirror_y [expr {$tap_low + 1.5 + $below * $track_pitch + 1.4}]
 set ends [mirror_ends $mirror_units_x $mirror_y]
 set gate_top [expr {$mirror_y + $mirror_l}]
 set middle [expr {$mirror_y + $mirror_l / 2.0}]
@@ -463,9 +463,9 @@ stack 1 2 $exit $middle
 wire m2 $exit $middle [expr {[dict get $trunk_x PG] + 0.2}] $middle $track_width
 lappend landings [list PG 2 $middle]
 
-draw_tracks $ends bottom [expr {$mirror_y - 1.2}]
-draw_tracks $ends top [expr {$gate_top + 1.2}]
-set tap_high [expr {$gate_top + 1.2 + [track_count $ends top] * $track_pitch + 0.6}]
+draw_tracks $ends bottom [expr {$mirror_y - 1.4}]
+draw_tracks $ends top [expr {$gate_top + 1.4}]
+set tap_high [expr {$gate_top + 1.4 + [track_count $ends top] * $track_pitch + 0.6}]
 
 # dummies: own gate with its contact on the outer side, all on one Metal1 plate
 foreach unit $mirror_units_x {
