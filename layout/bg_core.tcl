@@ -5,9 +5,12 @@
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
-# Keep these equal to netlist/bg_core.spice and netlist/bg_array.tcl. A group
-# row reads: name, units, first net, last net, taps {after_unit net ...} and the
-# length of one extra trim segment at the end of the string (0 for none).
+# Keep these equal to netlist/bg_core.spice and netlist/bg_array.tcl. Rows and
+# columns count the array without its dummy ring, and q1_columns holds the Q1
+# columns of the even and of the odd entries of q1_rows. A resistor group reads:
+# name, units, first net, last net, taps {after_unit net ...} and the length of
+# one extra trim segment at the end of the string (0 for none). A mirror leg
+# reads: drain net, units and source net.
 
 set array_rows     18
 set array_columns  20
@@ -44,7 +47,7 @@ set mirror_legs {
 # ------------------------------------------------------------------------------
 set npn_pitch_x    6.7
 set npn_pitch_y    7.11
-set resistor_pitch 1.2
+set resistor_space 0.7
 set mirror_gap     1.2
 set dummy_gap      1.6
 set track_pitch    0.8
@@ -52,6 +55,7 @@ set track_width    0.3
 set trunk_pitch    1.6
 set trunk_width    0.5
 set block_gap      4.0
+set resistor_pitch [expr {$resistor_w + $resistor_space}]
 
 set ports  {VIN VSS PG NA NB VREF IAMP IEA IBT IPARK NT}
 set trunks {VSS E NQ2 NA NB VREF NT VIN amp_s PG IAMP IEA IBT IPARK}
@@ -65,7 +69,7 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -248,6 +252,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set cx [expr {3.35 + $column * $npn_pitch_x}]
         box values 0 0 0 0
         getcell npn13G2 child 0 0 parent [um $cx] [um $cy]
+        # Magic reports that parent and child disagree on PSD here. The parent's
+        # pSD lies inside the cell's, and the kit's deck finds the result clean.
         rect psc [expr {$cx - 3.0}] [expr {$cy + 3.18}] [expr {$cx + 3.0}] [expr {$cy + 3.48}]
         rect psc [expr {$cx - 3.0}] [expr {$cy - 3.03}] [expr {$cx + 3.0}] [expr {$cy - 2.73}]
         set inner [expr {$row > 0 && $row <= $array_rows && $column > 0 && $column <= $array_columns}]
@@ -512,7 +518,7 @@ foreach net $trunks {
     set high [expr {max($top_edge - 0.5, [tcl::mathfunc::max {*}$ys])}]
     wire m4 $x $low $x $high $trunk_width
     if {$net in $ports} {
-        box [um $x] [um [expr {$high - 0.5}]] [um $x] [um [expr {$high - 0.5}]]
+        box values [um $x] [um [expr {$high - 0.5}]] [um $x] [um [expr {$high - 0.5}]]
         label $net c m4
     }
 }
@@ -524,6 +530,6 @@ select top cell
 property MASKHINTS_EXTBLOCK [join $extblock]
 file mkdir build/layout
 gds write build/layout/bg_core.gds
-set size [box size]
-puts [format "bg_core: %.2f by %.2f um" [lindex [box values] 2] [lindex [box values] 3]]
+lassign [box values] x1 y1 x2 y2
+puts [format "bg_core: %.2f by %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 quit -noprompt
