@@ -13,10 +13,15 @@
 .subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI
 xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
 xamp     VIN VSS NA NB PGO IAMP bg_amp
-xstart   VIN VSS PGO NA NT VREF bg_startup
+xstart   VIN VSS PGO NB NT VREF bg_startup
 
 * Dominant pole of the loop. The cap also holds the mirror gates to VIN.
-xcomp    PGO VIN cap_cmim w=90u l=90u
+xcomp    PGO VIN cap_cmim w=127u l=127u
+
+* NA is slowed so that it trails NB while the core current rises. The
+* amplifier then pulls PG up, against the start-up, and cannot drive the core
+* past its working point.
+xlag     NA  VSS cap_cmim w=82u l=82u
 .ends bandgap_open
 
 * ------------------------------------------------------------------------------

@@ -3,22 +3,22 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh netlist/bg_array.tcl IN OUT
 
-set rows    18
-set columns 20
+set rows    24
+set columns 30
 set first   "* npn array begin"
 set last    "* npn array end"
 
 # ------------------------------------------------------------------------------
 # Q1 placement
 # ------------------------------------------------------------------------------
-# Eight rows of five Q1 units. Every Q1 unit at (r, c) has its partner at
-# (17 - r, 19 - c), so the centroid of Q1 is the centre of the array.
-set q1_rows {1 3 5 7 10 12 14 16}
-set q1_even {1 5 9 13 17}
-set q1_odd  {2 6 10 14 18}
+# Ten rows of eight Q1 units. Every Q1 unit at (r, c) has its partner at
+# (23 - r, 29 - c), so the centroid of Q1 is the centre of the array.
+set q1_rows {1 3 5 8 10 13 15 18 20 22}
+set q1_even {1 5 9 13 17 21 25 29}
+set q1_odd  {0 4 8 12 16 20 24 28}
 
 set q1 [dict create]
-foreach row $q1_rows index {0 1 2 3 4 5 6 7} {
+foreach row $q1_rows index {0 1 2 3 4 5 6 7 8 9} {
     set picks [expr {$index % 2 ? $q1_odd : $q1_even}]
     foreach column $picks {
         dict set q1 $row,$column 1
@@ -68,8 +68,8 @@ if {$begin < 0 || $end < $begin} {
     puts stderr "bg_array.tcl: $source has no array section between '$first' and '$last'"
     exit 1
 }
-if {[dict size $q1] != 40} {
-    puts stderr "bg_array.tcl: Q1 has [dict size $q1] units, not 40"
+if {[dict size $q1] != 80} {
+    puts stderr "bg_array.tcl: Q1 has [dict size $q1] units, not 80"
     exit 1
 }
 
