@@ -33,11 +33,10 @@ build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice)
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-# LVS reads bg_core.spice without its wire loads, which the drawn core replaces.
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/bg_core.gds build/layout/bg_core.spice
+layout: build/layout/bg_core.gds build/layout/bg_core.pex.spice
 
 build/layout/bg_core.gds: layout/bg_core.tcl
 	mkdir -p build/layout
@@ -45,9 +44,14 @@ build/layout/bg_core.gds: layout/bg_core.tcl
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	grep '^bg_core:' build/layout/magic.log
 
-build/layout/bg_core.spice: netlist/bg_core.spice
-	mkdir -p build/layout
-	grep -v cparasitic netlist/bg_core.spice > $@
+# Magic's netlist of the drawn core. Its npn13G2 instances come without the
+# selft=0 of the schematic, and the kit's self-heating node then stalls the
+# operating point at -40 C, so the setting is carried over.
+build/layout/bg_core.pex.spice: build/layout/bg_core.gds netlist/bg_core.spice signoff/bg_core.toml
+	$(SIGNOFF) extract signoff/bg_core.toml bg_core --out build/layout/extract --to build/layout/extract
+	sed -e '/ npn13g2 / s/$$/ selft=0/' build/layout/extract/bg_core.spice > $@.part
+	grep -q 'npn13g2.*selft=0' $@.part
+	mv $@.part $@
 
 layout/bg_core.png: build/layout/bg_core.gds layout/picture.py
 	$(PYTHON) layout/picture.py build/layout/bg_core.gds $@

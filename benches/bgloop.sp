@@ -31,7 +31,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let vref_op = v(vref)
-let ibg = 4 * @n.xdut.xcore.xmp_vref1.nsg13_hv_pmos[ids]
+* core leg current, twice the two-unit IEA leg, because the drawn core's
+* devices are renumbered
+let ibg = 2 * @n.xload.xea_in.nsg13_hv_nmos[ids]
 echo "vref_op = $&vref_op"
 echo "ibg = $&ibg"
 

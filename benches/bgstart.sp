@@ -24,12 +24,14 @@ xload vin 0 vref iea ibt ipark bandgap_loads
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vref) @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids] @n.xdut.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
+save v(vin) v(vref) @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids] @n.xload.xea_in.nsg13_hv_nmos[ids]
 
 * working point, with the core leg current printed to catch a wrong state
 op
 let vref_op = v(vref)
-let ibg = 4 * @n.xdut.xopen.xcore.xmp_vref1.nsg13_hv_pmos[ids]
+* core leg current, twice the two-unit IEA leg, because the drawn core's
+* devices are renumbered
+let ibg = 2 * @n.xload.xea_in.nsg13_hv_nmos[ids]
 echo "vref_op = $&vref_op"
 echo "ibg = $&ibg"
 wrdata bgstart_op.data vref_op

@@ -12,25 +12,25 @@
 # one extra trim segment at the end of the string (0 for none). A mirror leg
 # reads: drain net, units and source net.
 
-set array_rows     18
-set array_columns  20
-set q1_rows        {1 3 5 7 10 12 14 16}
-set q1_columns     {{1 5 9 13 17} {2 6 10 14 18}}
+set array_rows     24
+set array_columns  30
+set q1_rows        {1 3 5 8 10 13 15 18 20 22}
+set q1_columns     {{1 5 9 13 17 21 25 29} {0 4 8 12 16 20 24 28}}
 
-set resistor_w       0.5
-set resistor_l       16
+set resistor_w       1
+set resistor_l       32
 set resistor_dummies 2
 set resistor_groups {
     r1   5  NB    NQ2    {}      0
-    r2a  42 NA    E      {}      0
-    r2b  42 NB    E      {}      0
-    r3   24 VREF  VSS    {}      0
+    r2a  44 NA    E      {}      0
+    r2b  44 NB    E      {}      0
+    r3   25 VREF  VSS    {}      11.2
     re   5  E     VSS    {1 NT}  0
     rs   4  VIN   amp_s  {}      0
 }
 
-set mirror_w       4
-set mirror_l       10
+set mirror_w       8
+set mirror_l       20
 set mirror_dummies 1
 set mirror_legs {
     NA    4  VIN

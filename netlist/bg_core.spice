@@ -940,11 +940,4 @@ xq2_r23c28     NQ2  NQ2  E    VSS  npn13G2 selft=0
 xq2_r23c29     NQ2  NQ2  E    VSS  npn13G2 selft=0
 * npn array end
 
-* wire loads
-xw_pg     PG    VSS cparasitic c=40f
-xw_na     NA    VSS cparasitic c=50f
-xw_nb     NB    VSS cparasitic c=50f
-xw_nq2    NQ2   VSS cparasitic c=50f
-xw_ne     E     VSS cparasitic c=50f
-xw_vref   VREF  VSS cparasitic c=20f
 .ends bg_core

@@ -11,7 +11,7 @@ klareg bg_vref bench: bandgap operating point with the drawn core
 vsupply vin 0 dc {vdd}
 xdut vin 0 vref iea ibt ipark bandgap
 
-.include ../benches/bandgap_loads.inc
+.include bandgap_loads.inc
 xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
