@@ -17,17 +17,18 @@ all: netlist
 # ------------------------------------------------------------------------------
 # The npn array section of bg_core.spice is typed out by bg_array.tcl. The
 # sign-off run compares the committed file with this one.
-netlist: build/netlist/bg_core.spice build/bench/device_nodes.inc
+netlist: build/netlist/bg_core.spice
 
 build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 	mkdir -p build/netlist
 	tclsh netlist/bg_array.tcl netlist/bg_core.spice $@
 
-# Terminal nodes of every MOS and npn, saved by the devices bench
-build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice)
+# Terminal nodes of every MOS and npn, saved by the devices bench, with the
+# drawn bg_core as it is simulated
+build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice) build/layout/bg_core.pex.spice
 	mkdir -p build/bench
 	tclsh benches/devices.tcl saves netlist/klareg.spice \
-	    "xdut vin 0 vout vout atest tck tdi ten trst_n klareg" > $@.part
+	    "xdut vin 0 vout vout atest tck tdi ten trst_n klareg" build/layout/bg_core.pex.spice > $@.part
 	mv $@.part $@
 
 # ------------------------------------------------------------------------------
@@ -36,7 +37,7 @@ build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice)
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/bg_core.gds build/layout/bg_core.pex.spice
+layout: build/layout/bg_core.gds build/layout/bg_core.pex.spice build/bench/device_nodes.inc
 
 build/layout/bg_core.gds: layout/bg_core.tcl
 	mkdir -p build/layout
@@ -59,7 +60,7 @@ layout/bg_core.png: build/layout/bg_core.gds layout/picture.py
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
-bench: netlist
+bench: netlist layout
 	rm -rf $(TYPICAL)
 	$(SIGNOFF) sim signoff/klareg.toml $(BENCHES) --corner typical --samples 0 \
 	    -j $(JOBS) --out $(TYPICAL); \
@@ -72,7 +73,7 @@ bench: netlist
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_low ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
 
-crossings: netlist
+crossings: netlist layout
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim crossings/crossings.toml vout loop bgstart startup --corner $$corner \

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # devices.tcl    device voltages of a flattened deck
 # ------------------------------------------------------------------------------
-# Usage: tclsh benches/devices.tcl saves NETLIST INSTANCE
+# Usage: tclsh benches/devices.tcl saves NETLIST INSTANCE [NETLIST...]
 #        tclsh benches/devices.tcl peaks [FOLDER]
 
 namespace eval devices {
@@ -324,10 +324,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- $command {
             saves {
-                if {[llength $argv] != 3} {
-                    error "usage: tclsh devices.tcl saves NETLIST INSTANCE"
+                if {[llength $argv] < 3} {
+                    error "usage: tclsh devices.tcl saves NETLIST INSTANCE \[NETLIST...\]"
                 }
+
+                # later netlists replace subcircuits of the first, as a drawn
+                # block's extraction does
                 lassign [devices::read_netlist [lindex $argv 1]] subckts
+                foreach path [lrange $argv 3 end] {
+                    set subckts [dict merge $subckts [lindex [devices::read_netlist $path] 0]]
+                }
                 set found [devices::flatten $subckts [list [string tolower [lindex $argv 2]]]]
                 if {![llength $found]} {
                     error "[lindex $argv 2] holds no MOS or npn"
