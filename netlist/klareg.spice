@@ -25,7 +25,7 @@ xdriver  VIN VSS VG PGATE ldo_driver
 xpass    VIN VSS PGATE VOUT FBO TAP ldo_pass
 
 * test domain
-xdomain  VIN VDDC VSS VLS CLR CLR_N tm_domain
+xdomain  VIN VDDC VSS VREF IEA VLS CLR CLR_N tm_domain
 
 * The test-mode decoder is not built yet. Every shifter input is tied to VSS,
 * and CLR holds every shifter closed while VDDC rises, so no path can open.

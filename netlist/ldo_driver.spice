@@ -5,11 +5,15 @@
 
 * Transconductor. 5 kOhm of degeneration trades gm at 10 mA for amplifier
 * gain. More would lift VG out of the amplifier's range at 1.6 V, slow, 85 C.
-xmn_drv  PG    VG    nsrc  VSS  sg13_hv_nmos w=20u  l=1u   as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
+xmn_drv  PG    VG    nsrc  VSS  sg13_hv_nmos w=10u  l=1u   as=3.4p   ad=3.4p   ps=20.68u  pd=20.68u
 xr_deg   nsrc  VSS   VSS        rppd         w=1u   l=19.2u
 
 * diode, one five-hundredth of the pass device
 xmp_dio  PG    PG    VIN   VIN  sg13_hv_pmos w=5u   l=0.5u as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
+
+* Gate pole near four times the unity-gain frequency at light load, for the
+* roll-off at the bond-wire resonance. It also holds PG to VIN for rejection.
+xc_pg    PG    VIN                   cap_cmim     w=57.7u l=57.7u
 
 * wire loads
 xw_nsrc  nsrc  VSS  cparasitic c=5f

@@ -1,105 +1,120 @@
 * ------------------------------------------------------------------------------
-* tm_domain.spice    test-domain rail clamp and core-supply clear
+* tm_domain.spice    test-domain rail regulator and core-supply clear
 * ------------------------------------------------------------------------------
-.subckt tm_domain VIN VDDC VSS VLS CLR CLR_N
+.subckt tm_domain VIN VDDC VSS VREF IEA VLS CLR CLR_N
 
 * ------------------------------------------------------------------------------
-* VLS clamp
+* Bias from IEA
 * ------------------------------------------------------------------------------
-* 2 MOhm feed in 20 units of 100 kOhm. VLS carries only switching charge and
-* leakage, so it follows VIN until the diode stack conducts.
-xr_feed1   VIN     nfeed1  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed2   nfeed1  nfeed2  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed3   nfeed2  nfeed3  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed4   nfeed3  nfeed4  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed5   nfeed4  nfeed5  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed6   nfeed5  nfeed6  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed7   nfeed6  nfeed7  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed8   nfeed7  nfeed8  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed9   nfeed8  nfeed9  VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed10  nfeed9  nfeed10 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed11  nfeed10 nfeed11 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed12  nfeed11 nfeed12 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed13  nfeed12 nfeed13 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed14  nfeed13 nfeed14 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed15  nfeed14 nfeed15 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed16  nfeed15 nfeed16 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed17  nfeed16 nfeed17 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed18  nfeed17 nfeed18 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed19  nfeed18 nfeed19 VSS             rppd         w=0.5u  l=196u  b=0
-xr_feed20  nfeed19 VLS     VSS             rppd         w=0.5u  l=196u  b=0
+* Every current of the block is a copy of IEA (1.5 uA in a 4u/10u unit), so
+* it is zero until the bandgap runs and VLS starts at 0 V with VREF.
 
-* three NMOS diodes, about 3.0 V at 0.3 uA
-xmn_cl1    VLS     VLS     ncl1    VSS     sg13_hv_nmos w=0.5u  l=4u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmn_cl2    ncl1    ncl1    ncl2    VSS     sg13_hv_nmos w=0.5u  l=4u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-xmn_cl3    ncl2    ncl2    VSS     VSS     sg13_hv_nmos w=0.5u  l=4u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* amplifier tail, 0.75 uA
+xmn_bo     nbo     IEA     VSS     VSS     sg13_hv_nmos w=2u    l=10u   as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_bo     nbo     nbo     VIN     VIN     sg13_hv_pmos w=2u    l=4u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_tail   ntail   nbo     VIN     VIN     sg13_hv_pmos w=2u    l=4u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
-* 2 pF reservoir for shifter and mux edges
-xc_vls     VLS     VSS                     cap_cmim     w=36.5u l=36.5u
+* ------------------------------------------------------------------------------
+* VLS regulator
+* ------------------------------------------------------------------------------
+* VLS is four times VREF (2.4 V) above VIN 2.5 V, and within a few tens of
+* millivolts of VIN below it, where the loop saturates with the pass fully on.
+
+* PMOS pair, the VREF side returns to VSS
+xmp_pref   VSS     VREF    ntail   VIN     sg13_hv_pmos w=4u    l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xmp_pfb    nsink   FBL     ntail   VIN     sg13_hv_pmos w=4u    l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+
+* 0.3 uA taken off the feedback side, so the pair sits near balance while
+* the diode below carries only the small pass-gate current
+xmn_off    nsink   IEA     VSS     VSS     sg13_hv_nmos w=0.8u  l=10u   as=0.27p  ad=0.27p  ps=2.28u  pd=2.28u
+
+* current mirror into the pass gate, gain two
+xmn_sdio   nsink   nsink   VSS     VSS     sg13_hv_nmos w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmn_sout1  ngate   nsink   VSS     VSS     sg13_hv_nmos w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmn_sout2  ngate   nsink   VSS     VSS     sg13_hv_nmos w=1u    l=2u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* The diode holds the pass gate within about 1 V of VIN, so no gate of the
+* rail sees more than that at VIN 3.6 V.
+xmp_gdio   ngate   ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* pass, ten times the diode, up to 18 uA
+xmp_ls1    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls2    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls3    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls4    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls5    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls6    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls7    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls8    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls9    VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_ls10   VLS     ngate   VIN     VIN     sg13_hv_pmos w=2u    l=1u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+
+* divider of four, eight units of 300 kOhm, 1 uA
+xr_div1    VLS     ndiv1   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div2    ndiv1   ndiv2   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div3    ndiv2   ndiv3   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div4    ndiv3   ndiv4   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div5    ndiv4   ndiv5   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div6    ndiv5   FBL     VSS             rppd         w=0.5u  l=576u  b=0
+xr_div7    FBL     ndiv7   VSS             rppd         w=0.5u  l=576u  b=0
+xr_div8    ndiv7   VSS     VSS             rppd         w=0.5u  l=576u  b=0
+
+* The divider's own capacitance would add a pole near the loop's unity-gain
+* frequency, so a small capacitor across the upper part turns it into a lead.
+xc_ff      VLS     FBL                     cap_cmim     w=5u    l=5u
+
+* 10 pF on VLS, the dominant pole of the loop and the charge for switching
+xc_vls     VLS     VSS                     cap_cmim     w=81.6u l=81.6u
 
 * ------------------------------------------------------------------------------
 * VDDC detector
 * ------------------------------------------------------------------------------
-* The pull-up is a string of PMOS units with their gates at VSS, so every node
-* of the string conducts and the operating point is well posed at any supply.
-* About 60 nA at VLS 3.0 V and 10 nA at 1.6 V, 20 um units because the hv
-* model gives false node voltages on fast edges at 30 um and above.
-xmp_pu1    npu1    VSS     VLS     VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu2    npu2    VSS     npu1    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu3    npu3    VSS     npu2    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu4    npu4    VSS     npu3    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu5    npu5    VSS     npu4    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu6    npu6    VSS     npu5    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu7    npu7    VSS     npu6    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu8    npu8    VSS     npu7    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu9    npu9    VSS     npu8    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu10   npu10   VSS     npu9    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu11   npu11   VSS     npu10   VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_pu12   ndet    VSS     npu11   VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pull-up reference on VLS, 0.19 uA
+xmn_dbias  ndbias  IEA     VSS     VSS     sg13_hv_nmos w=0.5u  l=10u   as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmp_dbias  ndbias  ndbias  VLS     VLS     sg13_hv_pmos w=1u    l=4u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
-* trip where the VDDC-driven sink overcomes the string, about 0.75 to 0.9 V
-xmn_det    ndet    VDDC    VSS     VSS     sg13_hv_nmos w=0.5u  l=4u    as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* pull-up, and twice as much again while CLR is asserted
+xmp_pu     ndet    ndbias  VLS     VLS     sg13_hv_pmos w=1u    l=4u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmp_hys1   nhys    ndbias  VLS     VLS     sg13_hv_pmos w=1u    l=4u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmp_hys2   nhys    ndbias  VLS     VLS     sg13_hv_pmos w=1u    l=4u    as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmp_hsw    ndet    nbuf    nhys    VLS     sg13_hv_pmos w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* Release where the sink carries 0.57 uA, 0.9 V at ss and -40 C. The source
+* resistor sets most of the 0.15 V of hysteresis.
+xmn_det    ndet    VDDC    ndeg    VSS     sg13_hv_nmos w=4u    l=1u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xr_deg1    ndeg    ndeg1   VSS             rppd         w=0.5u  l=192u  b=0
+xr_deg2    ndeg1   ndeg2   VSS             rppd         w=0.5u  l=192u  b=0
+xr_deg3    ndeg2   VSS     VSS             rppd         w=0.5u  l=192u  b=0
 
 * ndet rises with VLS on a ramp from zero, so CLR is asserted from the start
-xc_det     VLS     ndet                    cap_cmim     w=5u    l=5u
+xc_det     VLS     ndet                    cap_cmim     w=4u    l=4u
 
 * ------------------------------------------------------------------------------
 * CLR buffer
 * ------------------------------------------------------------------------------
-* Long devices hold the crossbar current of the slow ndet edge to about
-* 0.1 uA, which the 2 MOhm feed can carry.
-xmp_inv1   nbuf    ndet    VLS     VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn_inv1   nbuf    ndet    VSS     VSS     sg13_hv_nmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_inv1   nbuf    ndet    VLS     VLS     sg13_hv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+xmn_inv1   nbuf    ndet    VSS     VSS     sg13_hv_nmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * CLR high while VDDC is low
-xmp_inv2   CLR     nbuf    VLS     VLS     sg13_hv_pmos w=1u    l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn_inv2   CLR     nbuf    VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* hysteresis, CLR holds ndet up until the sink clearly wins
-xmp_hys    ndet    nbuf    nhys    VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp_hysr   nhys    VSS     VLS     VLS     sg13_hv_pmos w=0.5u  l=20u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_inv2   CLR     nbuf    VLS     VLS     sg13_hv_pmos w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmn_inv2   CLR     nbuf    VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * core-side clear for the decoder reset
-xmp_clrn   CLR_N   CLR     VDDC    VDDC    sg13_hv_pmos w=1u    l=0.5u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn_clrn   CLR_N   CLR     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_clrn   CLR_N   CLR     VDDC    VDDC    sg13_hv_pmos w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xmn_clrn   CLR_N   CLR     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
 * wire loads
-xw_npu1    npu1    VSS                     cparasitic   c=1f
-xw_npu2    npu2    VSS                     cparasitic   c=1f
-xw_npu3    npu3    VSS                     cparasitic   c=1f
-xw_npu4    npu4    VSS                     cparasitic   c=1f
-xw_npu5    npu5    VSS                     cparasitic   c=1f
-xw_npu6    npu6    VSS                     cparasitic   c=1f
-xw_npu7    npu7    VSS                     cparasitic   c=1f
-xw_npu8    npu8    VSS                     cparasitic   c=1f
-xw_npu9    npu9    VSS                     cparasitic   c=1f
-xw_npu10   npu10   VSS                     cparasitic   c=1f
-xw_npu11   npu11   VSS                     cparasitic   c=1f
+xw_nbo     nbo     VSS                     cparasitic   c=2f
+xw_ntail   ntail   VSS                     cparasitic   c=2f
+xw_nsink   nsink   VSS                     cparasitic   c=2f
+xw_ngate   ngate   VSS                     cparasitic   c=5f
+xw_fbl     FBL     VSS                     cparasitic   c=5f
+xw_vls     VLS     VSS                     cparasitic   c=20f
+xw_ndbias  ndbias  VSS                     cparasitic   c=1f
 xw_ndet    ndet    VSS                     cparasitic   c=2f
-xw_nbuf    nbuf    VSS                     cparasitic   c=2f
 xw_nhys    nhys    VSS                     cparasitic   c=1f
-xw_ncl1    ncl1    VSS                     cparasitic   c=1f
-xw_ncl2    ncl2    VSS                     cparasitic   c=1f
+xw_ndeg    ndeg    VSS                     cparasitic   c=1f
+xw_nbuf    nbuf    VSS                     cparasitic   c=2f
 xw_clr     CLR     VSS                     cparasitic   c=10f
 xw_clr_n   CLR_N   VSS                     cparasitic   c=5f
 .ends tm_domain
