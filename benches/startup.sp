@@ -12,10 +12,9 @@ rsupply supply vin 0.1
 
 xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 
-* Hint for the operating point only. The start-up benches show that the
-* circuit reaches this state from all nodes at 0.
-.nodeset v(vout)=1.2 v(xdut.xcore.vref)=0.6 v(xdut.xcore.pgate)={vdd-0.9} v(xdut.xcore.vls)={min(vdd, 2.9)}
-+        v(xdut.xcore.xbandgap.pg)={vdd-1.05} v(xdut.xcore.xbandgap.pg_gate)={vdd-1.05} v(xdut.xcore.clr)=0
+.param hint_vin={vdd}
+.param hint_load={iload}
+.include klareg_hints.inc
 
 * bond wire and off-chip capacitor
 lbond vout bond 2n

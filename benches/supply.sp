@@ -14,6 +14,10 @@ klareg supply bench: VOUT and VREF through supply ramps and dips
 * ------------------------------------------------------------------------------
 xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 
+.param hint_vin={vdd}
+.param hint_load={iload}
+.include klareg_hints.inc
+
 * bond wire and off-chip capacitor
 lbond vout bond 2n
 rbond bond esr 0.1

@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------------------
+* klareg_hints.inc    operating-point hints of the whole regulator
+* ------------------------------------------------------------------------------
+* Hints for the operating point only, on every node that sets a branch
+* current or a loop state, so that Newton converges in a few tens of
+* iterations. The including bench sets hint_vin and hint_load to the supply
+* and load of its operating point, and names the regulator xdut.xcore. Nodes
+* at a base-emitter voltage move by about 0.1 V over temperature and are left
+* out, because a fixed hint on them fails at -40 C. The start-up benches show
+* that the circuit reaches this state from all nodes at 0.
+.param hint_vls = {min(hint_vin - 0.01, 2.45)}
+
+* regulator path
+.nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600
++        v(xdut.xcore.ibt)=0.005 v(xdut.xcore.pgate)={hint_vin-0.6-40*hint_load}
++        v(xdut.xcore.vg)={0.5+45*hint_load} v(xdut.xcore.xea.nref)={hint_vin-0.77}
++        v(xdut.xcore.xea.tail)=1.25 v(xdut.xcore.xdriver.nsrc)={0.001+10*hint_load}
+* test domain
+.nodeset v(xdut.xcore.vls)={hint_vls} v(xdut.xcore.clr)=0 v(xdut.xcore.clr_n)=1.19
++        v(xdut.xcore.xdomain.fbl)={hint_vls/4} v(xdut.xcore.xdomain.nbo)={hint_vin-0.97}
++        v(xdut.xcore.xdomain.ntail)={0.95+0.27*hint_vin} v(xdut.xcore.xdomain.ngate)={hint_vin-0.7} v(xdut.xcore.xdomain.nsink)=0.6
++        v(xdut.xcore.xdomain.ndbias)={hint_vls-0.85} v(xdut.xcore.xdomain.ndet)=0.047
++        v(xdut.xcore.xdomain.ndeg)=0.047 v(xdut.xcore.xdomain.nhys)={hint_vls}
++        v(xdut.xcore.xdomain.nbuf)={hint_vls} v(xdut.xcore.sel0)=0 v(xdut.xcore.sel1)=0
++        v(xdut.xcore.sel2)=0 v(xdut.xcore.sel3)=0 v(xdut.xcore.selb0)={hint_vls}
++        v(xdut.xcore.selb1)={hint_vls} v(xdut.xcore.selb2)={hint_vls}
++        v(xdut.xcore.selb3)={hint_vls} v(xdut.xcore.xshift0.inb)=1.19
++        v(xdut.xcore.xshift1.inb)=1.19 v(xdut.xcore.xshift2.inb)=1.19
++        v(xdut.xcore.xshift3.inb)=1.19 v(xdut.xcore.xshift0.nset)=1.19
++        v(xdut.xcore.xshift1.nset)=1.19 v(xdut.xcore.xshift2.nset)=1.19
++        v(xdut.xcore.xshift3.nset)=1.19 v(xdut.xcore.xshift0.set)=0 v(xdut.xcore.xshift1.set)=0
++        v(xdut.xcore.xshift2.set)=0 v(xdut.xcore.xshift3.set)=0
++        v(xdut.xcore.xmux.nnor1)={hint_vls} v(xdut.xcore.xmux.nnor2)={hint_vls}
++        v(xdut.xcore.xmux.nnor3)={hint_vls} v(xdut.xcore.xmux.npd)={hint_vls}
++        v(xdut.xcore.xmux.ntap)=0.600
+* bandgap
+.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.02} v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.02}
++        v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
++        v(xdut.xcore.xbandgap.xopen.xcore.amp_s)={hint_vin-0.047}
++        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.948} v(xdut.xcore.xbandgap.xopen.xamp.tail)=0.223
++        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
++        v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.04 v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
++        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.863} v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.02}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick1)={0.965*hint_vin+0.048}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick2)={0.928*hint_vin+0.098}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick3)={0.889*hint_vin+0.151}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick4)={0.847*hint_vin+0.209}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick5)={0.801*hint_vin+0.271}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick6)={0.750*hint_vin+0.339}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick7)={0.692*hint_vin+0.416}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick8)={0.624*hint_vin+0.506}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={0.535*hint_vin+0.619}
