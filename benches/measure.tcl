@@ -135,7 +135,7 @@ proc measure::decibels {re im} {
 # ------------------------------------------------------------------------------
 
 # Phase margin, unity-gain frequency, and the largest gain above three times
-# the unity-gain frequency. The loop gain must be signed so that negative
+# the unity-gain frequency, whose negative is the gain margin. The loop gain must be signed so that negative
 # feedback gives a positive real number at the lowest frequency.
 proc measure::loop_figures {freqs res ims} {
     variable pi
@@ -193,7 +193,9 @@ proc measure::loop_figures {freqs res ims} {
     }
     set figures [dict create phase_margin [expr {180.0 + $phase}] unity_freq $unity]
     if {[llength $above]} {
-        dict set figures hf_gain [tcl::mathfunc::max {*}$above]
+        set peak [tcl::mathfunc::max {*}$above]
+        dict set figures hf_gain $peak
+        dict set figures gain_margin [expr {-$peak}]
     }
     return $figures
 }

@@ -166,3 +166,87 @@ The start-up cases were run on the bandgap alone.
        closed, and IPARK always flows into its copy of R3.
      - tm_mux netlist. The testmode comparison of VREF before and after a
        path opens is not built yet (test_read is pending).
+
+3. Findings of the review of the first cut
+==========================================
+
+The first cut was reviewed by reading its netlists and by rerunning its
+benches at every corner, with mismatch split by device group. The cases
+below were then mended at their causes. The last column names the row, bench
+or run that covers each case. Rows that are still missed stand in
+`signoff/pending` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At typical, 85 C, VIN 1.6 V and 10 mA the lowest of 30 samples was
+       1.158 V. Sigma of VOUT was 8.3 mV, VREF sat 3 to 9 mV low at 27 C,
+       and the load term was 11 to 23 mV with an error-amplifier gain of 38
+       to 47.
+     - blocks vout_mismatch
+     - 80 Q1 and 640 Q2 instances, resistor and mirror units of four times
+       the area, a bg_amp pair of 3,080 um² a side, an R3 trim segment that
+       centres VREF, and an ldo_ea tail of 22.5 uA for a gain of 88 to 139.
+     - vout_corners and vout_mismatch on the extracted core. The split of
+       sigma by group after the change was not rerun (listed as
+       mismatch_split).
+   * - C2
+     - At -40 C and VIN of 3.0 V or more the operating point failed at every
+       process, and failed runs were cut by a time-out.
+     - blocks vout_corners, vout_mismatch, psr, dropout
+     - A VLS rail set by a loop, a shared set of operating-point hints, the
+       transient fallback switched off in every bench, and the dummy ring
+       left out of the simulated core as LVS leaves it out.
+     - every vout, psr and dropout run gives a value or fails at once. Runs
+       at the slow corner still need gmin stepping (listed as run_time).
+   * - C3
+     - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
+       ss, -40 C and 3.6 V.
+     - risks the test domain and the rating
+     - VLS regulated to four times VREF by a PMOS pass with a diode-clamped
+       gate, biased from IEA.
+     - devices bench (device_gate), supply bench.
+   * - C4
+     - The mux PMOS wells sat on a sagging VLS and tied VREF, TAP and IPARK
+       to it.
+     - risks every VOUT row
+     - VLS stays at or above VREF once the bandgap runs.
+     - supply bench: vref_shift against a copy of the bandgap without the
+       test domain.
+   * - C5
+     - On a fast supply edge the injector sank 30 to 90 uA, so VREF peaked
+       at 1.00 V at 1.6 V, 1.57 V at 3.3 V and 2.48 V after a 1 ms dip.
+     - risks the core supply
+     - An injector limited to a few hundred nA by a 24-unit source string,
+       with NA slowed by 10 pF so the amplifier pushes against the start-up.
+     - own rows supply_vout_peak, supply_vref_peak and supply_recovery
+       (supply bench).
+   * - C6
+     - The fast_hot start-up stopped at 41 us on the slow CLR edge.
+     - blocks startup at fast_hot
+     - A detector with a defined pull-up and regenerative hysteresis.
+     - startup row at every corner.
+   * - C7
+     - The bg_startup kick devices saw the whole VIN across their gates.
+     - risks the 3.6 V supply range
+     - Kick gates on NB, so a running core leaves VIN - NB across them.
+     - own row device_gate (devices bench).
+   * - C8
+     - PSR had 0.6 dB of margin, and the loop gain at the bond-wire
+       resonance was -9.8 dB at 0.1 mA.
+     - risks psr and stability
+     - A 5 pF capacitor from the pass gate to VIN, and the amplifier pole
+       raised with its gm.
+     - phase_margin and psr at every corner, own row loop_gain_margin.
+   * - C9
+     - QK had VCE of about VIN - 0.9 V, 2.7 V at 3.6 V.
+     - risks the 3.6 V supply range
+     - A cascode holds QK's collector near 0.7 V.
+     - own row device_vce (devices bench).

@@ -152,6 +152,31 @@ test loop-high-gain "hf_gain is the peak above three times unity" -body {
     format %.1f [dict get [measure::loop_figures $freqs $res $ims] hf_gain]
 } -result -10.0
 
+test loop-gain-margin "the gain margin is the negative of that peak" -body {
+    set freqs [log_grid 1 1e9 20]
+    lassign [loop_gain $freqs 1000.0 {100.0}] res ims
+    format %.1f [dict get [measure::loop_figures $freqs $res $ims] gain_margin]
+} -result 10.0
+
+# A resonance at 10 MHz with a Q of 50 lifts the gain there to 0.5, above the
+# -9.6 dB at three times the unity-gain frequency
+test loop-gain-margin-peak "a resonance above unity sets the gain margin" -body {
+    set freqs [log_grid 1 1e9 50]
+    lassign [loop_gain $freqs 1000.0 {100.0}] res ims
+    set peaked_re {}
+    set peaked_im {}
+    foreach f $freqs re $res im $ims {
+        set x [expr {$f / 1e7}]
+        set dre [expr {1.0 - $x * $x}]
+        set dim [expr {$x / 50.0}]
+        set denominator [expr {$dre * $dre + $dim * $dim}]
+        lappend peaked_re [expr {($re * $dre + $im * $dim) / $denominator}]
+        lappend peaked_im [expr {($im * $dre - $re * $dim) / $denominator}]
+    }
+    set figures [measure::loop_figures $freqs $peaked_re $peaked_im]
+    format %.1f [dict get $figures gain_margin]
+} -result 6.0
+
 test loop-wrong-sign "positive feedback sign fails" -body {
     set freqs [log_grid 1 1e9 20]
     lassign [loop_gain $freqs 1000.0 {100.0} -1] res ims
