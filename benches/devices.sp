@@ -5,7 +5,6 @@ klareg devices bench: device voltages through supply ramps and dips
 .include ../netlist/klareg.spice
 .include ../build/bench/device_nodes.inc
 .param iload=1m
-.param sequence=1
 
 .include supply_events.inc
 

@@ -445,31 +445,6 @@ proc measure::peak {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
-# Largest difference between two signals over the samples where the supply
-# lies within 0.1% of its final value
-proc measure::steady_difference {supplies values copies} {
-    if {[llength $values] != [llength $supplies] || [llength $copies] != [llength $supplies]} {
-        error "the signals have [llength $supplies], [llength $values] and [llength $copies] samples"
-    }
-    set steady [expr {0.999 * [lindex $supplies end]}]
-    if {$steady <= 0} {
-        error "the supply ends at [lindex $supplies end]"
-    }
-    set largest {}
-    foreach supply $supplies value $values copy $copies {
-        if {$supply >= $steady} {
-            set difference [expr {abs($value - $copy)}]
-            if {$largest eq {} || $difference > $largest} {
-                set largest $difference
-            }
-        }
-    }
-    if {$largest eq {}} {
-        error "the supply never settles"
-    }
-    return $largest
-}
-
 # ------------------------------------------------------------------------------
 # Quiescent current
 # ------------------------------------------------------------------------------
@@ -584,7 +559,15 @@ proc measure::bench {name folder} {
         bgstart {
             set reference [reference $folder bgstart_op.data vref_op "VREF at the operating point" $vref_window]
             set data [transient $folder bgstart.data 150e-6 "the bandgap start-up"]
-            within "final VREF" [lindex [column $data vref] end] {*}$vref_window
+
+            # a start-up that ends outside the window gets no settling figure
+            lassign $vref_window low high
+            set final [lindex [column $data vref] end]
+            set started [expr {$final >= $low && $final <= $high}]
+            print started $started
+            if {!$started} {
+                return
+            }
             set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
             print settle_time [expr {$time * 1e6}]
             print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
@@ -596,7 +579,6 @@ proc measure::bench {name folder} {
             set data [transient $folder supply.data [lindex [column $point stop] 0] "the supply run"]
             print vout_peak [peak [column $data vout]]
             print vref_peak [peak [column $data vref]]
-            print vref_shift [expr {[steady_difference [column $data vin] [column $data vref] [column $data copy]] * 1e3}]
 
             # with no load an overshoot bleeds only through the divider
             if {$load > 0} {

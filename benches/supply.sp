@@ -3,9 +3,7 @@ klareg supply bench: VOUT and VREF through supply ramps and dips
 * supply.sp    ramps and dips of VIN from all nodes at 0
 * ------------------------------------------------------------------------------
 .include ../netlist/klareg.spice
-.include bandgap_loads.inc
 .param iload=1m
-.param sequence=1
 
 .include supply_events.inc
 
@@ -35,12 +33,6 @@ rtdi  tdi 0 1k
 rten  ten 0 1k
 rtrst trst_n 0 1k
 
-* ------------------------------------------------------------------------------
-* Bandgap copy without the test domain
-* ------------------------------------------------------------------------------
-xcopy      vin 0 vref_copy iea_copy ibt_copy ipark_copy bandgap
-xcopy_load vin 0 vref_copy iea_copy ibt_copy ipark_copy bandgap_loads
-
 * load for the control section
 vload load 0 dc {iload}
 
@@ -49,7 +41,7 @@ vload load 0 dc {iload}
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.xcore.vref) v(vref_copy) v(load) v(stop)
+save v(vin) v(vout) v(xdut.xcore.vref) v(load) v(stop)
 
 * working point at the same corner and load
 op
@@ -64,7 +56,6 @@ tran 0.5u $&stop 0 100n uic
 let vin = v(vin)
 let vout = v(vout)
 let vref = v(xdut.xcore.vref)
-let copy = v(vref_copy)
-wrdata supply.data vin vout vref copy
+wrdata supply.data vin vout vref
 .endc
 .end

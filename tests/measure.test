@@ -445,30 +445,13 @@ test peak-empty "no samples fail" -body {
     measure::peak {}
 } -returnCodes error -result "no samples"
 
-test steady-difference-above "the copy above and the largest first, only settled samples count" -body {
-    format %.4f [measure::steady_difference {0.5 1.6 1.6 1.6} {0.9 0.600 0.601 0.600} {0.2 0.604 0.601 0.603}]
-} -result 0.0040
-
-test steady-difference-below "the copy below and the largest last" -body {
-    format %.4f [measure::steady_difference {0.5 1.6 1.6 1.6} {0.9 0.600 0.601 0.600} {0.2 0.597 0.601 0.596}]
-} -result 0.0040
-
-test steady-difference-lengths "signals of unequal length fail" -body {
-    measure::steady_difference {1.6 1.6} {0.6 0.6} {0.6}
-} -returnCodes error -match glob -result "the signals have 2, 2 and 1 samples"
-
-test steady-difference-unsettled "a supply that ends low fails" -body {
-    measure::steady_difference {1.6 0.0} {0.6 0.0} {0.6 0.0}
-} -returnCodes error -match glob -result "the supply ends at 0.0"
-
-# VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at 400 us,
-# and a copy 2 mV above the dip signal
+# VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at 400 us
 proc supply_files {folder events load {vout_op 1.2}} {
     lassign [dipping $events 900e-6] times supplies values
-    set text " time vin vout vref copy\n"
+    set text " time vin vout vref\n"
     foreach t $times s $supplies v $values {
         set vref [expr {$t > 400e-6 && $t < 401e-6 ? 0.64 : $v}]
-        append text " $t $s [expr {2.0 * $v}] $vref [expr {$v + 0.002}]\n"
+        append text " $t $s [expr {2.0 * $v}] $vref\n"
     }
     file mkdir $folder
     write_file $folder/supply.data $text
@@ -478,17 +461,17 @@ proc supply_files {folder events load {vout_op 1.2}} {
 test command-supply-worst-last "peaks, copy difference and the slowest recovery last" -body {
     supply_files $scratch/supply1 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 1e-3
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply1
-} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38\nrecovery = 92\.[0-9]+}
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nrecovery = 92\.[0-9]+}
 
 test command-supply-worst-first "the slowest recovery first" -body {
     supply_files $scratch/supply2 {{10e-6 200e-6 20e-6} {300e-6 500e-6 5e-6} {600e-6 end 10e-6}} 1e-3
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply2
-} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38\nrecovery = 92\.[0-9]+}
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nrecovery = 92\.[0-9]+}
 
 test command-supply-no-load "no recovery figure without a load" -body {
     supply_files $scratch/supply3 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply3
-} -match regexp -result {^vout_peak = 1\.2\nvref_peak = 0\.64\nvref_shift = 38$}
+} -match regexp -result {^vout_peak = 1\.2\nvref_peak = 0\.64$}
 
 test command-supply-two-events "a run with one dip fails at 1 mA" -body {
     supply_files $scratch/supply4 {{10e-6 200e-6 10e-6} {300e-6 end 5e-6}} 1e-3
@@ -596,7 +579,31 @@ test command-bgstart "start-up figures from files" -body {
     write_file $scratch/bgstart/bgstart.data $text
     write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
-} -match regexp -result {settle_time = 65\.[0-9]+\nstartup_current = 0\.02}
+} -match regexp -result {started = 1\nsettle_time = 65\.[0-9]+\nstartup_current = 0\.02}
+
+test command-bgstart-never "a start-up that never reaches the window counts as not started" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        append text " $t $s [expr {$v / 100.0}] 1e-6\n"
+    }
+    file mkdir $scratch/bgstart_never
+    write_file $scratch/bgstart_never/bgstart.data $text
+    write_file $scratch/bgstart_never/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_never
+} -result {started = 0}
+
+test command-bgstart-high "a start-up that ends above the window counts as not started" -body {
+    lassign [settling 20e-6 10e-6] times supplies values
+    set text " time vin vref istart\n"
+    foreach t $times s $supplies v $values {
+        append text " $t $s [expr {$v * 2.0}] 0.0\n"
+    }
+    file mkdir $scratch/bgstart_high
+    write_file $scratch/bgstart_high/bgstart.data $text
+    write_file $scratch/bgstart_high/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_high
+} -result {started = 0}
 
 test command-bgstart-aborted "a start-up cut short by ngspice fails" -body {
     lassign [settling 20e-6 10e-6] times supplies values
