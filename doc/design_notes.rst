@@ -63,14 +63,12 @@ transients also limit the time step to 20 ns.
 1.6 Restart after a dip to 0.6 V
 --------------------------------
 
-With a dip to 0.6 V that lasted 1 ms, the bgdip bench at typical stopped with
-"timestep too small" in the npn array just after VIN returned. VREF followed
-VIN towards 2.4 V on the return edge before the array stalled. With dips of
-200 us to 0.6 V, 50 us to 0.3 V and 200 us to 0.9 V, each with 1 us edges,
-the run completes at typical and VREF is back within 1% in 3.96 us (VIN
-1.6 V) and 4.45 us (VIN 3.6 V). At slow_cold with VIN 3.6 V the run still
-stops, at 1.653 ms on the return from the dip to 0.3 V. A dip of 1 ms has not been run again since,
-and the overshoot on the return edge is not understood yet.
+With a dip to 0.6 V that lasted 1 ms, the bgdip bench of the first cut
+stopped with "timestep too small" in the npn array just after VIN returned,
+with VREF following VIN towards 2.4 V. The cause was the start-up overshoot
+of note 1.8. The bgdip bench is gone. The supply bench now runs the whole
+circuit through a 10 us ramp from 0 and dips of 1 ms to 0.6 V, 50 us to
+0.3 V and 200 us to 0.9 V.
 
 1.7 VREF follows a fast supply edge
 -----------------------------------
@@ -79,6 +77,87 @@ VREF falls by 17 mV within 7 ns of a supply edge of 3 V/us, so a restart
 measurement that judged VREF at the moment the supply had fallen by 1%
 reported every event as unsettled. Each event is now judged up to its last
 sample with the supply within 0.1% of its final value.
+
+1.8 Start-up overshoot on a fast supply edge
+--------------------------------------------
+
+The first injector sank 30 to 90 uA, while the 12 pF compensation cap needs
+about 32 uA to carry PG along with VIN. PG stayed low and every mirror leg
+turned hard on, so VREF peaked at 1.00 V in a ramp to 1.6 V and at 1.57 V in
+a ramp to 3.3 V. The injector now runs from a 24-unit rppd source string
+that limits its pull on PG to a few hundred nanoamperes, and a VIN-gated
+cascode sits in its drain. In scratch ramps of the bandgap with its loads,
+VREF peaks at 0.617 V (typical, 1.6 V), 0.631 V (typical, 3.6 V), 0.628 V
+(slow_cold, 1.6 V) and 0.6575 V (fast_hot, 3.6 V). A 32-unit string brings
+the fast_hot peak to 0.643 V but slows the slow_cold start to 107 us, over
+the 100 us of bg_startup, so 24 units are kept and the supply rows carry the
+result.
+
+1.9 Amplifier woke late in the start-up
+---------------------------------------
+
+The bg_amp pair only conducts once NA and NB pass its threshold, at about
+80% of the core current. With the larger pair gates and the doubled Q2 array,
+NA and NB lagged the mirror current, NA ahead of NB, so the amplifier kept
+pulling PG down and VREF reached 1.07 V. QK's bases moved to NB, and a 10 pF
+capacitor on NA makes it trail NB, so the amplifier pushes against the
+start-up instead of with it.
+
+1.10 Lower current density after the array was doubled
+------------------------------------------------------
+
+With 80 and 640 instances at the same leg current, VBE of Q1 fell by 18 mV,
+VREF came out 17.6 mV low and its drift over temperature turned negative.
+R2 went from 42 to 44 units, which flattens the drift, and R3 of 25 units
+with an 11.2 um trim segment centres VREF at 0.6003 V (typical, 27 C).
+
+1.11 Slow kick and false node voltages in the kick stack
+--------------------------------------------------------
+
+With its gates at VSS or NA, the kick stack of 0.15u/200u devices took 60 us
+to deliver about 1.4 nA, and its inner nodes showed -9 V. The stack is now
+ten 0.15u/20u units with their gates on NB, and keeps the cap from VIN into
+the sense node, which is harmless now that the injector is limited.
+
+1.12 Kick gates on the cascode bias stalled the solver
+------------------------------------------------------
+
+With the kick gates on the QK cascode bias node, the operating point failed
+in gmin and source stepping at typical and VIN 1.6 V. The gates were moved
+to NB.
+
+1.13 Phase margin after the lag capacitor
+-----------------------------------------
+
+The 10 pF on NA cut the bandgap phase margin to 45 to 48 degrees. The
+compensation cap was doubled to about 24 pF, which restores 62 to 67 degrees
+at the cost of a slower start.
+
+1.14 Collector voltage of the start-up sink
+-------------------------------------------
+
+QK had its collector one PMOS diode below VIN, so its VCE was about
+VIN - 0.9 V, 2.7 V at 3.6 V against BVCEO of 1.6 V. An NMOS cascode, biased
+from two NMOS diodes fed by a PG copy, now holds QK's collector near 0.7 V.
+
+1.15 Gate voltage of the kick devices before the core starts
+------------------------------------------------------------
+
+With their gates on NB, the kick devices see VIN - NB once the core runs,
+about 2.8 V at 3.6 V. Before the core starts NB is at 0 V, so during a ramp
+to 3.6 V the first kick device sees up to 3.6 V of VGS and the mirror legs
+see about the same between gate and drain. The devices bench measures it.
+
+1.16 A start-up fault that gave no figure
+-----------------------------------------
+
+The planted fault that wires the injector cascode to VIN leaves the bandgap
+at zero current, and the bgstart measurement then gave no figure at all,
+because a start-up that ends outside the VREF window has no settling time.
+Signoff counts a row that gives no value as no catch. The bench now prints
+started (1 when VREF ends within 0.582 to 0.618 V), and the own row
+bg_started catches the fault, while the settling time is still left out for
+a start-up that ends in a wrong state.
 
 2. Regulator path
 =================
@@ -115,6 +194,32 @@ at 68 degrees or more.
 A 7.5 kOhm degeneration pushed VG out of the amplifier's range at the slow
 corner, 85 C and VIN 1.6 V, where the unity-gain frequency fell to 34 kHz.
 The driver keeps 5 kOhm.
+
+2.5 Error-amplifier pole after the gain was raised
+-------------------------------------------------
+
+The gain of about 90 to 140 that centres the load term within plus or minus
+5 mV raises the unity-gain frequency at 10 mA to 290 to 370 kHz. With a
+2.1 MOhm link and a 19.5 uA tail the amplifier's output pole sat only 2.64
+times above it at ss and -40 C, set by the link's own capacitance. A 22.5 uA
+tail, a 1.8 MOhm link and a driver NMOS of half the width raise the ratio to
+3.21 at that corner (scratch AC runs of the regulator path).
+
+2.6 Gain margin at the bond-wire resonance
+------------------------------------------
+
+A single-pole loop is only 9.5 dB under unity at three times its unity-gain
+frequency, so the loop gain at light load came within 10 dB of unity above
+the crossover. A 5 pF capacitor from the pass gate to VIN adds the roll-off,
+and the loop bench now prints the gain margin, the negative of the largest
+gain above three times the unity-gain frequency.
+
+2.7 Ideal load sinks in the DC benches
+--------------------------------------
+
+A plain 10 mA sink drove VOUT to about -2 V while the solver searched. The
+DC benches now use the headroom load of the start-up bench, which cut the
+Newton iterations of a gmin-stepped point from 1665 to 1171.
 
 3. Test path
 ============
@@ -171,6 +276,27 @@ and VLS 3.0 V, above the lowest VDDC of 1.08 V with no margin. In the
 present detector the rising trip lies at 0.61 to 0.97 V over the corners and
 VIN, with 0.1 to 0.3 V of hysteresis.
 
+3.7 VLS set by its load
+-----------------------
+
+The 2 MOhm feed gave VLS about 0.3 uA, so VLS followed its load: 2.38 V at
+VIN 2.6 V, and 2.987 V at ss, -40 C and 3.6 V against its limit of 3.0 V. The
+lower nodes of the detector string were set by leakage whenever VLS sagged,
+and the mux PMOS wells on VLS tied VREF, TAP and IPARK to it. VLS is now
+regulated to four times VREF by a PMOS pass whose gate a diode holds within
+about 1 V of VIN, driven by a small PMOS-pair loop. Every current of tm_domain
+is a copy of IEA, so VLS rises with VREF. VLS is 2.44 to 2.46 V at VIN 3.6 V
+and within about 10 mV of VIN at 1.6 V (scratch runs of the whole circuit at
+the three corners).
+
+3.8 CLR edge too slow at fast_hot
+---------------------------------
+
+The start-up at fast_hot stopped at 41 us as the detector node fell from
+0.95 to 0.19 V through long, weakly driven devices. The detector now has a
+defined pull-up of 0.19 uA, doubled while CLR is asserted, so the edge
+regenerates, and its longest device is 10 um.
+
 4. Whole circuit
 ================
 
@@ -189,18 +315,16 @@ state from all nodes at 0.
 4.2 Operating point at -40 C and VIN of 3.0 V or more
 -----------------------------------------------------
 
-At -40 C the operating point still fails for VIN of 3.0 V and above, at
-every process corner, while VIN 1.6 to 2.6 V converges. These attempts did
-not help: hints on every node of the VLS feed, on the shifter outputs, on
-the bandgap amplifier inputs and on the test-domain internals, the gmin,
-gminsteps, srcsteps, itl1, itl6, rshunt and abstol options, trapezoidal
-integration, a VLS feed of 1, 4 or 10 segments, and a DC sweep of VIN from
-1.6 V. Replacing tm_domain by resistors lets it converge, but so little
-decides it (a VLS hint of 2.9 V converges where one of VIN does not) that no
-single block is the cause. The rows vout_corners, psr and dropout therefore
-give no value at slow_cold with VIN 3.6 V or at -40 C, and they stay on the
-pending list. The dropout bench sweeps VIN down from 2.6 V, where the
-operating point converges.
+In the first cut the operating point failed at -40 C for VIN of 3.0 V and
+above, at every process corner, with the bandgap held in its high state by
+the shunts of the test domain on a VLS that its load set. Many solver
+options and hints did not help, and failed runs were cut by a time-out. With
+VLS regulated by a loop (note 3.7) and the shared hints of
+benches/klareg_hints.inc, the point converges at every corner and condition
+of vout_corners, although 29 of the 1,080 vout_mismatch runs still fail with
+a singular matrix reported in an rppd string, most of them at -40 C. The transient
+fallback is switched off in every bench (optran 1 1 1 0 0 0), so a run whose
+operating point fails now stops within seconds and gives no value.
 
 4.3 Start-up transient of the whole circuit
 -------------------------------------------
@@ -213,3 +337,117 @@ integration passed the plain start and failed the preset one, and 100 ns
 passed both at typical. The startup bench uses 100 ns and the iq bench
 200 ns. An aborted transient still leaves its data, so every measurement of
 a transient now fails unless the data reach the stop time of the deck.
+
+4.4 Operating-point hints
+-------------------------
+
+The old hint on VLS (2.9 V) stalled gmin stepping at ss, -40 C and 3.6 V once
+VLS sat at 2.45 V. Partial hints turned out worse than none, because the
+solver then starts from an inconsistent state. The hints are now one shared
+file, benches/klareg_hints.inc, that covers every node setting a branch
+current or a loop state, with its values given as functions of the bench's
+supply and load. Nodes at a base-emitter voltage move by about 0.1 V over
+temperature and stay unhinted. Newton converges directly at typical and
+fast_hot, and at the slow corner gmin stepping still finishes the job.
+
+4.5 Dummy npn units made the operating point singular
+-----------------------------------------------------
+
+With the drawn core, every operating point fell back on dynamic gmin
+stepping and took 30 s, even from a complete set of hints taken from the
+solution. Leaving out the 112 dummy ring units, whose collector, base and
+emitter are all on VSS, let Newton converge in 1.5 s (plain ngspice, typical,
+VIN 1.6 V, 10 mA). Their internal nodes have no conductance at zero bias.
+LVS leaves such units out too, so the simulated netlist of the drawn core
+(make layout) drops them.
+
+4.6 Whole-circuit transients on the drawn core
+----------------------------------------------
+
+With the drawn core, the start-up transients of the whole circuit stop with
+"timestep too small" in the npn13G2 units under the 100 ns step limit: the
+startup bench at typical at 104.6 us, the iq bench at 76.7 us, and most runs
+of the supply bench, either in the first start at 75 to 84 us or on the
+return from a dip. In a scratch copy of the failing supply run (typical,
+VIN 3.6 V, no load), the same deck passes the first 150 us with a 50 ns
+limit, and with the schematic core under the 100 ns limit. The limit was not
+halved, because it doubles the run time of the transient benches and the
+sign-off run already needs most of the CI budget. The rows stay on the
+pending list.
+
+4.7 Length of the supply runs
+-----------------------------
+
+The first form of the supply bench ran two sequences (the three dips, and a
+switch-off with a 1 ms ramp back) and a copy of the bandgap without the test
+domain, 24 runs in all. Its runs took up to 25 minutes each and made the
+sign-off run take 117 minutes on eight cores, close to the 120 minutes that
+CI allows. The bench now runs one sequence with the three dips and no copy,
+and the ramp and dip benches run first, beside the operating points.
+
+4.8 High state of the bandgap with the enlarged amplifier
+---------------------------------------------------------
+
+In 2 of 1,080 vout_mismatch runs at slow_cold with VIN 3.6 V the operating
+point settled with VOUT at 3.60 and 3.56 V, and one bgstart sample at
+slow_cold with VIN 3.6 V gave VREF of 3.28 V at its operating point. This is
+the state of note 1.2, with PG low, every mirror leg on and the amplifier
+pair in triode, which the enlarged bg_amp makes a DC solution again at
+those samples. The start-up transients from all nodes at 0 reached the
+working state at every corner that completed. The source string of the
+IAMP legs is not re-sized yet, and the case is listed as high_state.
+
+5. Layout
+=========
+
+5.1 Wire loads refused by LVS
+-----------------------------
+
+LVS refuses the cparasitic wire loads of the schematic as ideal elements.
+They left bg_core.spice once the core was drawn, and the extracted
+capacitance (1,840 fF of wiring on the first drawn core) replaces them.
+
+5.2 Resistor contacts and diffusion enclosures
+----------------------------------------------
+
+Rppd.c needs the resistor's contact exactly 0.20 um from the salicide block,
+and the first cut had 0.22 um, so the poly contact moved. Cnt.c failed where
+the mirror contacts filled the whole diffusion width and where the well-tie
+contacts had no diffusion around them. The contacts are inset by 0.1 um and
+the tie contacts sit in drawn diffusion. Sal.d and Sal.e failed at the short
+trim unit with a fixed pitch, so the resistor pitch is the unit width plus
+0.7 um.
+
+5.3 Extracted npn units without selft=0
+---------------------------------------
+
+Magic's netlist gives the npn13G2 units no parameters, so the kit's default
+of selft=1 applies. The whole-circuit operating point at slow_cold, -40 C
+then stalled in dynamic gmin stepping for over 10 minutes with the message
+that the temperature limiting function received NaN. The simulated netlist
+of the drawn core carries selft=0 on every npn13G2, as the schematic does.
+The bg_core configuration keeps Magic's netlist as signoff extracts it.
+
+5.4 Device names of the drawn core
+----------------------------------
+
+The extracted core renumbers its devices, so the benches' probe of a core
+mirror leg failed. Every bench now prints twice the current of the two-unit
+IEA leg, measured in the ldo_ea input diode or in the bench load, as the core
+leg current.
+
+5.5 A layout fault that the extraction refuses
+----------------------------------------------
+
+The simulated netlist of the drawn core comes from signoff's extraction,
+which refuses a layout that does not match the schematic. The R1 short
+therefore rebuilds only the GDS, and bg_core's own row catches it on
+signoff's extraction.
+
+5.6 Wide-line spacing in the own rule script
+--------------------------------------------
+
+A KLayout boolean AND dropped the per-polygon properties, so notches inside
+one polygon were counted as spaces between lines. The script now measures
+the shrink-and-regrow result directly, and leaves notches to the kit's deck.
+

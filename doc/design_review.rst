@@ -194,9 +194,9 @@ or run that covers each case. Rows that are still missed stand in
      - 80 Q1 and 640 Q2 instances, resistor and mirror units of four times
        the area, a bg_amp pair of 3,080 um² a side, an R3 trim segment that
        centres VREF, and an ldo_ea tail of 22.5 uA for a gain of 88 to 139.
-     - vout_corners and vout_mismatch on the extracted core. The split of
-       sigma by group after the change was not rerun (listed as
-       mismatch_split).
+     - vout_corners (met at every corner) and vout_mismatch on the extracted
+       core, whose converged runs lie from 1.1793 to 1.2234 V. The split of
+       sigma by group after the change was not rerun (mismatch_split).
    * - C2
      - At -40 C and VIN of 3.0 V or more the operating point failed at every
        process, and failed runs were cut by a time-out.
@@ -204,22 +204,26 @@ or run that covers each case. Rows that are still missed stand in
      - A VLS rail set by a loop, a shared set of operating-point hints, the
        transient fallback switched off in every bench, and the dummy ring
        left out of the simulated core as LVS leaves it out.
-     - every vout, psr and dropout run gives a value or fails at once. Runs
-       at the slow corner still need gmin stepping (listed as run_time).
+     - vout_corners and psr give a value at every corner. 29 of 1,080
+       vout_mismatch runs, dropout at -40 C and the loop bench at slow_cold
+       still fail their operating point, at once and without a time-out
+       (op_convergence, run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.
      - risks the test domain and the rating
      - VLS regulated to four times VREF by a PMOS pass with a diode-clamped
        gate, biased from IEA.
-     - devices bench (device_gate), supply bench.
+     - devices bench (device_gate) and supply bench. Their runs stop in the
+       npn units of the drawn core and give no value yet (pending).
    * - C4
      - The mux PMOS wells sat on a sagging VLS and tied VREF, TAP and IPARK
        to it.
      - risks every VOUT row
      - VLS stays at or above VREF once the bandgap runs.
-     - supply bench: vref_shift against a copy of the bandgap without the
-       test domain.
+     - not shown yet. A comparison with a copy of the bandgap without the
+       test domain took in the settling after each return and was taken out
+       of the supply bench to save CI time (mux_wells).
    * - C5
      - On a fast supply edge the injector sank 30 to 90 uA, so VREF peaked
        at 1.00 V at 1.6 V, 1.57 V at 3.3 V and 2.48 V after a 1 ms dip.
@@ -227,26 +231,31 @@ or run that covers each case. Rows that are still missed stand in
      - An injector limited to a few hundred nA by a 24-unit source string,
        with NA slowed by 10 pF so the amplifier pushes against the start-up.
      - own rows supply_vout_peak, supply_vref_peak and supply_recovery
-       (supply bench).
+       (supply bench): 1.202 to 1.230 V and 0.610 to 0.632 V in the runs
+       that complete, most runs still stop in the npn units (pending).
    * - C6
      - The fast_hot start-up stopped at 41 us on the slow CLR edge.
      - blocks startup at fast_hot
      - A detector with a defined pull-up and regenerative hysteresis.
-     - startup row at every corner.
+     - startup row: 118.5 us at fast_hot and 129.8 us at slow_cold. The run
+       at typical stops in the npn units of the drawn core (pending).
    * - C7
      - The bg_startup kick devices saw the whole VIN across their gates.
      - risks the 3.6 V supply range
      - Kick gates on NB, so a running core leaves VIN - NB across them.
-     - own row device_gate (devices bench).
+     - own row device_gate (devices bench), no value yet (pending).
    * - C8
      - PSR had 0.6 dB of margin, and the loop gain at the bond-wire
        resonance was -9.8 dB at 0.1 mA.
      - risks psr and stability
      - A 5 pF capacitor from the pass gate to VIN, and the amplifier pole
        raised with its gm.
-     - phase_margin and psr at every corner, own row loop_gain_margin.
+     - psr, 46.4 dB or more at every corner. phase_margin (74.0 to 78.3
+       degrees) and own row loop_gain_margin (11.2 to 12.2 dB) at typical and
+       fast_hot, no value at slow_cold (pending).
    * - C9
      - QK had VCE of about VIN - 0.9 V, 2.7 V at 3.6 V.
      - risks the 3.6 V supply range
      - A cascode holds QK's collector near 0.7 V.
-     - own row device_vce (devices bench).
+     - own row device_vce (devices bench), no value yet (pending). Scratch
+       ramps of the bandgap alone give 0.70 to 1.01 V.

@@ -102,7 +102,7 @@ proc results::table {path limits} {
                     set least $slack
                 }
             } else {
-                lappend cells "no value"
+                lappend cells "-"
             }
         }
         if {$least eq ""} {

@@ -53,8 +53,8 @@ ceiling,typical,40,us,schematic
     results::table $scratch/values.csv [results::limits $scratch/rows.toml]
 } -result {| Row | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|
-| window | 1.0 to 2.0 V | 1.1 | 1.95 | no value | 0.05 |
-| ceiling (stretch) | at most 100 us | 40 | no value | no value | 60 |}
+| window | 1.0 to 2.0 V | 1.1 | 1.95 | - | 0.05 |
+| ceiling (stretch) | at most 100 us | 40 | - | - | 60 |}
 
 test table-unknown-row "a value of a row without limits fails" -body {
     write_file $scratch/other.csv "row,where,value,unit,netlist\nother,typical,1,V,schematic\n"
