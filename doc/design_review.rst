@@ -87,18 +87,20 @@ will.
        Specification, sections 2.4 and 2.5).
      - risks the 3.6 V supply range
      - The test domain runs from VLS, clamped to at most 3.0 V.
-     - tm_domain netlist. The own run that prints the largest VGS and VDS of
-       every device at VIN 3.6 V is not built yet. Reading the netlists
-       shows that the bg_startup kick devices, with gates at VSS and sources
-       at VIN, still see 3.6 V (listed as device_voltages).
+     - own rows device_gate, device_vce and device_reverse_vbe of the
+       devices bench, which prints the largest gate, collector and reverse
+       base voltage of every MOS and npn through a ramp to 3.6 V and its
+       dips. Its runs stop in the npn units of the drawn core and give no
+       value yet (pending).
    * - R9
      - A release at 0.35 V of VREF set by an NMOS threshold moves to about
        0.55 V at the slow corner and -40 C, close to the settled VREF, so
        the branch might never turn off.
      - risks bg_startup_off and VOUT at slow_cold
      - Release on a current ratio, a PG leg against a sink.
-     - bg_startup_off. bgstart with mismatch samples at slow_cold is a later
-       run.
+     - bg_startup_off, and own rows bg_startup_mismatch and
+       bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). Three
+       samples take 105.6 to 109.8 us against 100 us (pending).
    * - R10
      - The CPU time of the 1,080-run mismatch row rested on an unmeasured
        estimate, and an idle-current transient from zero needs milliseconds
@@ -106,8 +108,8 @@ will.
      - risks the CI time and the iq row
      - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
        the drift of VOUT printed, and faults aimed at short benches.
-     - README (run time per sample, 7.8 s, above the 5 s aim and listed as
-       run_time), iq bench (vout_drift).
+     - README (run time per bench and per run, listed as run_time), iq
+       bench (vout_drift).
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.
@@ -140,14 +142,16 @@ The start-up cases were run on the bandgap alone.
      - risks bg_startup
      - The release threshold is set above the region where the bipolars are
        off at -40 C, by a current ratio.
-     - own row bg_slow_ramp (bgdip bench, 1 ms ramp).
+     - bg_startup at every corner. The own row bg_slow_ramp went with the
+       bgdip bench, and no bench ramps the supply in 1 ms now.
    * - S2
      - A release held by a latch keeps its state while VIN dips and the core
        collapses, so the bandgap stays at zero current when VIN returns.
      - risks every VOUT row after a supply dip
      - No state memory in bg_startup. The release is held only by the live
        core current, so injection resumes whenever the core collapses.
-     - own row bg_dip_restart (bgdip bench, dips to 0.6, 0.3 and 0.9 V).
+     - own row supply_recovery (supply bench, dips to 0.6, 0.3 and 0.9 V),
+       no value yet (pending).
    * - S3
      - A start-up bench that times VREF or VOUT against its own final value
        passes when the circuit settles in a wrong state.

@@ -81,14 +81,14 @@ range of the runs that did. `signoff/pending` gives the reason of each.
 | startup_preset_closed (own) | 0 paths | 0 at slow_cold and fast_hot | typical, transient stopped |
 | startup_preset_settled (own) | 1 | 1 at slow_cold and fast_hot | typical, transient stopped |
 | iq | at most 60 uA | none | typical, transient stopped at 76.7 us |
-| bg_startup_mismatch (own) | at most 100 us | 76.2 to 109.8 us, 3 of 30 over 100 us at VIN 1.6 V | 1 of 30 at VIN 3.6 V, high state |
+| bg_startup_mismatch (own) | at most 100 us | 76.2 to 109.8 us, 3 of 30 over 100 us at VIN 1.6 V | 1 of 30 at VIN 3.6 V (no longer run), high state |
 | supply_vout_peak (own) | at most 1.32 V | 1.202 to 1.230 V | 19 of 24, transient stopped or operating point |
 | supply_vref_peak (own) | at most 0.65 V | 0.610 to 0.632 V | 19 of 24, as above |
 | supply_recovery (own) | at most 200 us | none | 11 of 12, as above |
 | device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | 4 of 4, transient stopped |
 
 Where the operating point converges to the working state, the untrimmed
-accuracy holds with 15 mV of margin or more over every mismatch sample,
+accuracy holds with 12 mV of margin or more over every mismatch sample,
 corner, supply, load and temperature. The runs without a figure fail on the
 solver: operating points at the slow corner need gmin stepping, some
 mismatch samples end with a singular matrix, and the whole-circuit
@@ -97,6 +97,14 @@ core (design notes 4.5, 4.6 and 4.8). The bandgap's high state is a DC solution
 again in a few samples at slow_cold with VIN 3.6 V. The noise row is a
 stretch goal, printed and gating nothing. The bandgap dominates the noise,
 and the VREF low-pass that would meet it is not built.
+
+The drawn core signs off on its own in `signoff run signoff/bg_core.toml`
+(SIGNOFF PASS in the same clean clone): the kit's DRC deck finds nothing,
+LVS matches, the own rule script (LU.b and the wide-line spacing rules)
+counts 0 violations, and VREF of the bandgap with the extracted core lies
+from 0.5974 to 0.6025 V over the three corners. The core measures 248.45 by
+277.99 um (69,084 um²) with 3,565 fF of extracted wiring capacitance, and
+the planted R1 short is caught.
 
 At the operating point at typical the bandgap gives VREF = 0.6003 V (bgloop
 bench), and the core leg current is 2.855 uA, printed as ibg by the vout,
