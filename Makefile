@@ -79,10 +79,11 @@ CROSSINGS := ss_cold_low ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
 
 crossings: netlist layout
 	status=0; \
-	for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim crossings/crossings.toml vout loop bgstart startup --corner $$corner \
-	        --samples 0 --at iload=0.1m,10m -j $(JOBS) --out build/crossings/$$corner || status=1; \
-	done; \
+	corners=$$(echo $(CROSSINGS) | tr ' ' ,); \
+	$(SIGNOFF) sim crossings/crossings.toml vout loop startup --corner $$corners \
+	    --samples 0 --at iload=0.1m,10m -j $(JOBS) --out build/crossings/regulator || status=1; \
+	$(SIGNOFF) sim crossings/crossings.toml bgstart --corner $$corners \
+	    --samples 0 -j $(JOBS) --out build/crossings/bandgap || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -82,10 +82,10 @@ range of the runs that did. `signoff/pending` gives the reason of each.
 | startup_preset_settled (own) | 1 | 1 at slow_cold and fast_hot | typical, transient stopped |
 | iq | at most 60 uA | none | typical, transient stopped at 76.7 us |
 | bg_startup_mismatch (own) | at most 100 us | 76.2 to 109.8 us, 3 of 30 over 100 us at VIN 1.6 V | 1 of 30 at VIN 3.6 V (no longer run), high state |
-| supply_vout_peak (own) | at most 1.32 V | 1.202 to 1.230 V | 19 of 24, transient stopped or operating point |
-| supply_vref_peak (own) | at most 0.65 V | 0.610 to 0.632 V | 19 of 24, as above |
-| supply_recovery (own) | at most 200 us | none | 11 of 12, as above |
-| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | 4 of 4, transient stopped |
+| supply_vout_peak (own) | at most 1.32 V | 1.202 to 1.230 V (earlier form), 1.197 to 1.208 V (present form, signoff sim at the three corners) | 19 of 24 (earlier form), 8 of 12 (present form), transient stopped or operating point |
+| supply_vref_peak (own) | at most 0.65 V | 0.610 to 0.632 V (earlier form), 0.603 to 0.617 V (present form) | as above |
+| supply_recovery (own) | at most 200 us | 108.8 to 120.1 us at VIN 1.6 V (present form) | 11 of 12 (earlier form), 3 of 6 at VIN 3.6 V (present form) |
+| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | every run of either form, transient stopped |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
@@ -179,7 +179,9 @@ the 120 minutes that CI allows. The supply bench now runs one sequence
 without the bandgap copy, the devices bench two runs, and the bandgap
 start-up with mismatch 30 runs at VIN 1.6 V, and the ramp and dip benches
 run first beside the operating points. The CI time of that form was not
-measured by a whole run.
+measured by a whole run. The supply and devices benches of that form took
+14 minutes for their 15 runs on eight cores under `signoff sim` at the three
+corners.
 
 A run whose operating point fails stops within seconds, because the
 transient fallback of ngspice is switched off in every bench, and no run is
