@@ -451,3 +451,52 @@ A KLayout boolean AND dropped the per-polygon properties, so notches inside
 one polygon were counted as spaces between lines. The script now measures
 the shrink-and-regrow result directly, and leaves notches to the kit's deck.
 
+
+6. Crossings
+============
+
+`make crossings` ran the vout, loop and startup benches at 0.1 and 10 mA and
+the bgstart bench at the crossings below, with every block as its schematic
+(the crossings configuration gives bg_core no layout). The table below gives
+what each bench printed. Runs that failed are listed as failures and are not
+mended yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VOUT at 0.1 / 10 mA
+     - Phase margin, gain margin
+     - Start-up (1 mA bench run at 0.1 / 10 mA)
+     - Bandgap start-up
+   * - ss, -40 C, VIN 1.6 V
+     - 1.2072 / 1.2011 V
+     - 72.1 and 71.9 deg, 12.0 and 12.2 dB
+     - 126.4 / 172.6 us, presets cleared
+     - 90.3 us
+   * - ss, -40 C, VIN 3.6 V
+     - 1.2073 / 1.2016 V
+     - 69.2 and 69.4 deg, 12.5 and 12.5 dB
+     - 93.6 us / stopped with timestep too small at 101 us
+     - 63.9 us
+   * - ff, 85 C, VIN 1.6 V
+     - 1.1992 / 1.1896 V
+     - 79.5 and 81.1 deg, 10.9 and 10.5 dB
+     - 115.0 us / stopped with timestep too small at 117 us
+     - 74.2 us
+   * - ss MOS, passives bcs, -40 C, VIN 1.6 V
+     - 1.1992 / 1.1932 V
+     - operating point failed / 75.3 deg, 11.6 dB
+     - operating point failed at both loads
+     - 66.7 us
+   * - ff MOS, passives wcs, 85 C, VIN 3.6 V
+     - 1.2120 / 1.2028 V
+     - 76.2 and 76.5 deg, 11.2 and 10.9 dB
+     - stopped with timestep too small at 80 us / 156.4 us
+     - 59.3 us
+
+VOUT, the loop and the bandgap start-up hold at every crossing where the
+solver finishes. The failures are the solver failures of notes 4.5 and 4.6,
+now with the schematic core too: the start-up transient stops in the npn
+array, and the operating point fails with ss MOS against bcs passives. The
+case stays listed as crossings in the pending list.

@@ -151,7 +151,7 @@ The start-up cases were run on the bandgap alone.
      - No state memory in bg_startup. The release is held only by the live
        core current, so injection resumes whenever the core collapses.
      - own row supply_recovery (supply bench, dips to 0.6, 0.3 and 0.9 V),
-       no value yet (pending).
+       108.8 to 120.1 us at VIN 1.6 V, no value at 3.6 V yet (pending).
    * - S3
      - A start-up bench that times VREF or VOUT against its own final value
        passes when the circuit settles in a wrong state.
@@ -235,8 +235,9 @@ or run that covers each case. Rows that are still missed stand in
      - An injector limited to a few hundred nA by a 24-unit source string,
        with NA slowed by 10 pF so the amplifier pushes against the start-up.
      - own rows supply_vout_peak, supply_vref_peak and supply_recovery
-       (supply bench): 1.202 to 1.230 V and 0.610 to 0.632 V in the runs
-       that complete, most runs still stop in the npn units (pending).
+       (supply bench): 1.197 to 1.208 V, 0.603 to 0.617 V and 108.8 to
+       120.1 us at VIN 1.6 V at the three corners. The runs at VIN 3.6 V stop
+       in the npn units of the drawn core (pending).
    * - C6
      - The fast_hot start-up stopped at 41 us on the slow CLR edge.
      - blocks startup at fast_hot
