@@ -100,7 +100,7 @@ will.
      - Release on a current ratio, a PG leg against a sink.
      - bg_startup_off, and own rows bg_startup_mismatch and
        bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). Three
-       samples take 105.6 to 109.8 us against 100 us (pending).
+       samples take 100.8 to 109.8 us against 100 us (pending).
    * - R10
      - The CPU time of the 1,080-run mismatch row rested on an unmeasured
        estimate, and an idle-current transient from zero needs milliseconds
