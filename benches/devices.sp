@@ -34,7 +34,6 @@ rtdi  tdi 0 1k
 rten  ten 0 1k
 rtrst trst_n 0 1k
 
-
 .control
 * operating point without the transient fallback
 optran 1 1 1 0 0 0

@@ -135,8 +135,9 @@ proc measure::decibels {re im} {
 # ------------------------------------------------------------------------------
 
 # Phase margin, unity-gain frequency, and the largest gain above three times
-# the unity-gain frequency, whose negative is the gain margin. The loop gain must be signed so that negative
-# feedback gives a positive real number at the lowest frequency.
+# the unity-gain frequency, whose negative is the gain margin. The loop gain
+# must be signed so that negative feedback gives a positive real number at the
+# lowest frequency.
 proc measure::loop_figures {freqs res ims} {
     variable pi
     set count [llength $freqs]

@@ -160,7 +160,10 @@ The start-up cases were run on the bandgap alone.
        run fails unless that point and the final value both lie inside the
        VOUT window (1.164 to 1.236 V) or the matching VREF window
        (0.582 to 0.618 V).
-     - startup and bgstart measurements and their tests.
+     - startup and bgstart measurements and their tests. A bandgap start-up
+       that ends outside the VREF window now gives no settling time and
+       started = 0, which the own row bg_started counts (the planted fault
+       startup_cut).
    * - S4
      - An unselected IBT leg charges its closed gate towards VIN, forward
        biases the switch PMOS, whose well is at VLS, and leaks into VLS and
