@@ -11,7 +11,19 @@ klareg bgstart bench: bandgap start-up from all nodes at 0
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vin 0.1
 
-xdut vin 0 vref iea ibt ipark bandgap
+* two levels down, so the bandgap is named as in the regulator and shares
+* its operating-point hints
+.subckt bgstart_core VIN VSS VREF IEA IBT IPARK
+xbandgap VIN VSS VREF IEA IBT IPARK bandgap
+.ends bgstart_core
+.subckt bgstart_top VIN VSS VREF IEA IBT IPARK
+xcore VIN VSS VREF IEA IBT IPARK bgstart_core
+.ends bgstart_top
+xdut vin 0 vref iea ibt ipark bgstart_top
+
+.param hint_vin={vdd}
+.nodeset v(vref)=0.600
+.include bandgap_hints.inc
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -20,11 +32,11 @@ xdut vin 0 vref iea ibt ipark bandgap
 xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
-* operating point without the transient fallback
+* operating point, from the hints, without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vref) @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids] @n.xload.xea_in.nsg13_hv_nmos[ids]
+save v(vin) v(vref) @n.xdut.xcore.xbandgap.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids] @n.xload.xea_in.nsg13_hv_nmos[ids]
 
 * working point, with the core leg current printed to catch a wrong state
 op
@@ -41,7 +53,7 @@ wrdata bgstart_op.data vref_op
 tran 0.1u 150u 0 20n uic
 let vin = v(vin)
 let vref = v(vref)
-let istart = @n.xdut.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids]
+let istart = @n.xdut.xcore.xbandgap.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids]
 wrdata bgstart.data vin vref istart
 .endc
 .end

@@ -33,20 +33,8 @@
 +        v(xdut.xcore.xmux.nnor1)={hint_vls} v(xdut.xcore.xmux.nnor2)={hint_vls}
 +        v(xdut.xcore.xmux.nnor3)={hint_vls} v(xdut.xcore.xmux.npd)={hint_vls}
 +        v(xdut.xcore.xmux.ntap)=0.600
-* bandgap
-.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.02} v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.02}
-+        v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
-+        v(xdut.xcore.xbandgap.xopen.xcore.amp_s)={hint_vin-0.047}
-+        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.948} v(xdut.xcore.xbandgap.xopen.xamp.tail)=0.223
-+        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
-+        v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.04 v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
-+        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.863} v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.02}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick1)={0.965*hint_vin+0.048}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick2)={0.928*hint_vin+0.098}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick3)={0.889*hint_vin+0.151}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick4)={0.847*hint_vin+0.209}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick5)={0.801*hint_vin+0.271}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick6)={0.750*hint_vin+0.339}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick7)={0.692*hint_vin+0.416}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick8)={0.624*hint_vin+0.506}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={0.535*hint_vin+0.619}
+* bandgap: the shared part, and the core's emitter and start-up sense nodes,
+* which the regulator's operating point at the slow corner needs and which
+* stall the bandgap bench's at -40 C
+.include bandgap_hints.inc
+.nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25

@@ -159,6 +159,20 @@ started (1 when VREF ends within 0.582 to 0.618 V), and the own row
 bg_started catches the fault, while the settling time is still left out for
 a start-up that ends in a wrong state.
 
+In the sign-off run of that commit the fault was still not caught: with the
+start-up cut, the bgstart operating point at fast_hot and VIN 3.6 V failed
+(singular matrix in the IPARK replica string, then gmin and source stepping
+failed after 4 minutes), so that run gave no value and the row stood in
+error rather than failed. The operating point now starts from the bandgap's
+own hints (benches/bandgap_hints.inc, shared with the regulator benches),
+which reach the working state in about 6 s whether or not the start-up
+branch works. The core's emitter and sense nodes are hinted only in the
+regulator benches: with them, the bandgap bench's operating point failed at
+slow_cold and 3.6 V, and without them the regulator's failed at slow_cold
+and 10 mA. signoff sim of bgstart on a patched copy then gave started = 0 at
+all six points, and on the project started = 1 at slow_cold (86.8 and
+62.1 us).
+
 2. Regulator path
 =================
 

@@ -1,0 +1,23 @@
+* ------------------------------------------------------------------------------
+* bandgap_hints.inc    operating-point hints of the bandgap
+* ------------------------------------------------------------------------------
+* Included by klareg_hints.inc and by the bandgap benches, which name the
+* bandgap xdut.xcore.xbandgap as the regulator does and set hint_vin to the
+* supply. The working state is a DC solution whether or not the start-up
+* branch works, so these hints reach it even where the start-up is cut; the
+* start-up transients begin from all nodes at 0 (uic) and ignore them.
+.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.02} v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.02}
++        v(xdut.xcore.xbandgap.xopen.xcore.amp_s)={hint_vin-0.047}
++        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.948} v(xdut.xcore.xbandgap.xopen.xamp.tail)=0.223
++        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
++        v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.04 v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
++        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.863} v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.02}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick1)={0.965*hint_vin+0.048}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick2)={0.928*hint_vin+0.098}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick3)={0.889*hint_vin+0.151}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick4)={0.847*hint_vin+0.209}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick5)={0.801*hint_vin+0.271}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick6)={0.750*hint_vin+0.339}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick7)={0.692*hint_vin+0.416}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick8)={0.624*hint_vin+0.506}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={0.535*hint_vin+0.619}
