@@ -17,11 +17,17 @@ all: netlist
 # ------------------------------------------------------------------------------
 # The npn array section of bg_core.spice is typed out by bg_array.tcl. The
 # sign-off run compares the committed file with this one.
-netlist: build/netlist/bg_core.spice
+netlist: build/netlist/bg_core.spice build/bench/string_hints.inc
 
 build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 	mkdir -p build/netlist
 	tclsh netlist/bg_array.tcl netlist/bg_core.spice $@
+
+# The rppd string hints of the regulator benches are typed out by
+# string_hints.tcl. The sign-off run compares the committed file with this one.
+build/bench/string_hints.inc: benches/string_hints.tcl
+	mkdir -p build/bench
+	tclsh benches/string_hints.tcl $@
 
 # Terminal nodes of every MOS and npn, saved by the devices bench, with the
 # drawn bg_core as it is simulated

@@ -16,6 +16,8 @@ xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 .param hint_vin={vstart}
 .param hint_load={iload}
 .include klareg_hints.inc
+* The rppd string nodes too, as in the loop bench
+.include string_hints.inc
 
 * bond wire and off-chip capacitor
 lbond vout bond 2n
@@ -42,7 +44,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
 
-dc vsupply 2.6 1.2 -10m
+* Down to 1.3 V: VOUT is 1% low near 1.4 V, and below about 1.23 V, with
+* the pass device in triode and VOUT about 0.3 V under VIN, the sweep at
+* -40 C stopped in gmin stepping. A dropout under 0.11 V would not cross
+* within the sweep, and the measurement then fails.
+dc vsupply 2.6 1.3 -10m
 let vin = v(vin)
 let vout = v(vout)
 wrdata dropout.data vin vout

@@ -18,6 +18,12 @@ xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi loop_top
 .param hint_vin={vdd}
 .param hint_load={iload}
 .include klareg_hints.inc
+* The rppd string nodes of the test path and the divider too: without them
+* the operating point at slow_cold reported a singular matrix in the park
+* string and failed. The vout bench leaves them out: with them 5 of 30
+* mismatch samples at slow_cold, -40 C, VIN 1.6 V and 0.1 mA failed, and
+* three of the four of those rerun without them converged.
+.include string_hints.inc
 
 * The inductor closes the loop at DC and the capacitor injects the test
 * signal into FBI above about a millihertz.

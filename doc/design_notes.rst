@@ -173,6 +173,20 @@ and 10 mA. signoff sim of bgstart on a patched copy then gave started = 0 at
 all six points, and on the project started = 1 at slow_cold (86.8 and
 62.1 us).
 
+1.17 Start-up time over mismatch against overshoot
+---------------------------------------------------
+
+Three of 30 mismatch samples of bgstart at slow_cold and VIN 1.6 V settle
+after 100.8 to 109.8 us. After the 10 us ramp VREF stays near 0 V for about
+35 us while the injector, held to 0.47 uA by its 24-unit source string,
+pulls PG and the 24 pF compensation cap down from VIN. A 16-unit string
+(scratch copy, signoff sim of bgstart at the three corners) cut the
+settling time at slow_cold and 1.6 V from 86.8 to 68.4 us, but VREF then
+peaked at 0.600 to 0.716 V in the six runs, above the 0.65 V bound of the
+supply rows at slow_cold with VIN 1.6 and 3.6 V (0.669 and 0.716 V),
+against 0.600 to 0.633 V with 24 units. The string stays at 24
+units and bg_startup_mismatch stays open.
+
 2. Regulator path
 =================
 
@@ -389,6 +403,25 @@ halved, because it doubles the run time of the transient benches and the
 sign-off run already needs most of the CI budget. The rows stay on the
 pending list.
 
+Tolerances were tried next, in scratch copies of two failing decks. The
+first transient of the startup bench at typical stops at 104.65 us with a
+50 ns or 100 ns limit, while the VDDC detector flips and the bandgap is
+settled; it passed to 120 us with abstol 1e-11, chgtol 1e-13, gmin 1e-11,
+trapezoidal integration, or the extracted coupling capacitors left out, and
+failed with itl4 = 100. The supply bench at fast_hot, VIN 3.6 V and no load
+stops at 1.301 ms, 0.25 us into the return from the 1 ms dip to 0.6 V,
+while the bandgap is still at near-zero current (VREF 0.07 V) and VIN rises
+at 3 V/us; it passed to 1.4 ms with chgtol 1e-13, with abstol 1e-11 and
+chgtol 1e-13 together, or without the coupling capacitors, and failed with
+trapezoidal integration and with gmin 1e-11. signoff sim of every
+whole-circuit transient with abstol 1e-11 and chgtol 1e-13 in the decks
+then still stopped in 14 of 19 runs, on the return from each dip (1.30,
+1.35, 1.65 and 2.16 ms), in the first start and in the startup bench at
+typical, while iq gave 43.1 to 51.8 uA at the three corners. The supply
+bench on the schematic core (signoff sim --schematic, VIN 3.6 V) stopped at
+1.30125 ms too, so the stall is not caused by the extraction. Each change
+moves the stall rather than removing it, so none was adopted.
+
 4.7 Length of the supply runs
 -----------------------------
 
@@ -410,6 +443,64 @@ pair in triode, which the enlarged bg_amp makes a DC solution again at
 those samples. The start-up transients from all nodes at 0 reached the
 working state at every corner that completed. The source string of the
 IAMP legs is not re-sized yet, and the case is listed as high_state.
+
+4.9 Operating point at the slow corner: rppd strings and sweep points
+--------------------------------------------------------------------
+
+The loop bench at slow_cold failed its operating point at both loads, with
+a singular matrix reported first in the park replica string of tm_mux, then
+gmin and source stepping failing. The rppd units alone behave (a scratch DC
+sweep of two units to plus and minus 3 kV at -40 C), so the cause is the
+start: the 103 inner nodes of the park string, the tap isolation string and
+the divider started at 0 V between hinted ends. benches/string_hints.tcl
+types out hints for them from the unit counts (benches/string_hints.inc,
+compared with a fresh copy by the sign-off run). With them both loop points
+at slow_cold converge after dynamic gmin stepping, in 52 and 58 s of a
+signoff sim run, and give 72.0 and 72.1 degrees of phase margin and 12.0
+and 12.5 dB of gain margin.
+
+The same hints hurt the vout bench: with them 5 of 30 mismatch samples at
+slow_cold, -40 C, VIN 1.6 V and 0.1 mA failed their operating point, and
+of four of those rerun without them three converged (37 to 52 s each). So
+only the loop and dropout benches include them. Hints for the other strings
+(the VLS divider and detector string of tm_domain, the gain link of ldo_ea)
+did not save the failing samples and were dropped.
+
+The dropout sweep at -40 C stopped at VIN of about 1.22 V, after VOUT had
+fallen 0.3 V under VIN with the pass device in triode, where gmin and
+source stepping failed. Allowing 200 Newton iterations a sweep point (itl2)
+only made that point run for over 20 minutes before it was stopped. The
+sweep now ends at 1.3 V, which still holds the 1% crossing near 1.4 V, and
+gives 0.203 V at -40 C and 0.185 V at 85 C (signoff sim at slow_cold).
+
+4.10 Mismatch of VOUT by device group after the enlargement
+-----------------------------------------------------------
+
+The split of the review was repeated on the enlarged circuit: signoff sim of
+the vout bench with --schematic (bg_core from its schematic), typical, 85 C,
+VIN 1.6 V, 10 mA, 30 samples a group, in scratch copies of the netlists
+where every kit device outside the group carries mm_ok=0 (the script that
+wrote the copies was not committed). Sigma of VOUT by group:
+
+=====================================  =============  ===============
+Group                                  first cut      enlarged
+=====================================  =============  ===============
+bg_core npn array                      6.5 mV         5.29 mV
+bg_amp pair                            3.2 mV         1.67 mV
+bg_core resistors                      3.7 mV         1.61 mV
+bg_core mirror legs                    2.9 mV         1.47 mV
+ldo_ea pair                            1.1 mV         1.26 mV
+ldo_ea load                            0.8 mV         1.16 mV
+divider                                0.6 mV         0.75 mV
+bg_amp load                            1.6 mV         0.64 mV
+everything else                        below 0.3 mV   0.15 mV
+=====================================  =============  ===============
+
+The root sum of squares is 6.3 mV, against 8.3 mV measured whole in the
+first cut. The npn array still dominates: its draw is 10% of IS per
+instance, so halving its share again would take four times the 720 units.
+The shares of the ldo_ea pair and load grew a little after the amplifier
+was re-sized; their cause was not analysed.
 
 5. Layout
 =========

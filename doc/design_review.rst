@@ -203,18 +203,22 @@ or run that covers each case. Rows that are still missed stand in
        centres VREF, and an ldo_ea tail of 22.5 uA for a gain of 88 to 139.
      - vout_corners (met at every corner) and vout_mismatch on the extracted
        core, whose converged runs lie from 1.1793 to 1.2234 V. The split of
-       sigma by group after the change was not rerun (mismatch_split).
+       sigma by group was rerun on the schematic core (design notes,
+       section 4.10): the npn array gives 5.3 mV, every other group 1.7 mV
+       or less.
    * - C2
      - At -40 C and VIN of 3.0 V or more the operating point failed at every
        process, and failed runs were cut by a time-out.
      - blocks vout_corners, vout_mismatch, psr, dropout
-     - A VLS rail set by a loop, a shared set of operating-point hints, the
-       transient fallback switched off in every bench, and the dummy ring
-       left out of the simulated core as LVS leaves it out.
-     - vout_corners and psr give a value at every corner. 29 of 1,080
-       vout_mismatch runs, dropout at -40 C and the loop bench at slow_cold
-       still fail their operating point, at once and without a time-out
-       (op_convergence, run_time).
+     - A VLS rail set by a loop, a shared set of operating-point hints
+       (in the loop and dropout benches with the rppd string nodes typed
+       out by string_hints.tcl), the transient fallback switched off in
+       every bench, the dummy ring left out of the simulated core as LVS
+       leaves it out, and a dropout sweep that ends at 1.3 V.
+     - vout_corners, psr, phase_margin and dropout give a value at every
+       corner (signoff sim of loop and dropout after the change). 29 of
+       1,080 vout_mismatch runs still fail their operating point, at once
+       and without a time-out (op_convergence, run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.
