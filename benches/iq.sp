@@ -22,6 +22,12 @@ rtdi  tdi 0 1k
 rten  ten 0 1k
 rtrst trst_n 0 1k
 
+* Current tolerance of 10 pA in place of 1 pA. Without it the transient
+* stopped with 'timestep too small' in an npn13G2 unit of the drawn core at
+* 76.7 us; with it signoff sim ran to 6 ms at all three corners. The npn
+* units carry 4 nA or more once the core runs, and the figure is tens of uA.
+.option abstol=1e-11
+
 .control
 * operating point without the transient fallback
 optran 1 1 1 0 0 0

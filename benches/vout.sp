@@ -34,6 +34,13 @@ rtdi  tdi 0 1k
 rten  ten 0 1k
 rtrst trst_n 0 1k
 
+* A 10 TOhm shunt from every node to VSS, 0.1 pS, a tenth of the gmin that
+* ngspice puts across each junction. It carries at most 0.36 pA a node,
+* against 4 nA in the smallest npn unit. Without it some mismatch samples
+* at -40 C ended with a singular matrix reported in an rppd string; with it
+* every sample at typical and fast_hot, -40 C converged (design notes 4.11).
+.option rshunt=1e13
+
 .control
 * operating point without the transient fallback
 optran 1 1 1 0 0 0

@@ -420,7 +420,10 @@ then still stopped in 14 of 19 runs, on the return from each dip (1.30,
 typical, while iq gave 43.1 to 51.8 uA at the three corners. The supply
 bench on the schematic core (signoff sim --schematic, VIN 3.6 V) stopped at
 1.30125 ms too, so the stall is not caused by the extraction. Each change
-moves the stall rather than removing it, so none was adopted.
+moves the stall rather than removing it, so none was adopted for the start
+and supply benches. The iq bench alone keeps abstol 1e-11: with it the 6 ms
+transient ran through at typical, fast_hot and slow_cold (43.1 to 51.8 uA),
+where it had stopped at 76.7 us.
 
 4.7 Length of the supply runs
 -----------------------------
@@ -472,6 +475,28 @@ source stepping failed. Allowing 200 Newton iterations a sweep point (itl2)
 only made that point run for over 20 minutes before it was stopped. The
 sweep now ends at 1.3 V, which still holds the 1% crossing near 1.4 V, and
 gives 0.203 V at -40 C and 0.185 V at 85 C (signoff sim at slow_cold).
+
+4.11 A shunt for the mismatch operating points
+-----------------------------------------------
+
+In the sign-off run 29 of the 1,080 vout_mismatch runs failed their
+operating point, 19 at slow_cold, 6 at typical (all at -40 C) and 4 at
+fast_hot, each with a singular matrix reported in an rppd string and then
+gmin and source stepping failing. Of the solver options tried on one
+failing sample (slow_cold, -40 C, VIN 1.6 V, 0.1 mA, plain ngspice on its
+run folder), itl1 400, gminfactor 3, gminsteps 50, srcsteps 50, pivrel 1e-2
+and pivtol 1e-15 still failed, and rshunt 1e13 converged in 17.7 s. That
+shunt is 0.1 pS from every node to VSS, a tenth of the gmin that ngspice
+already puts across each junction, and carries at most 0.36 pA a node
+against 4 nA in the smallest npn unit. The vout bench now sets it.
+signoff sim of the vout bench with 30 samples then gave a value in 359 of
+360 runs at -40 C over the three corners and in all 240 at slow_cold, 27
+and 85 C (1.1839 to 1.2234 V where the working state was reached); the one
+failure is at slow_cold, VIN 3.6 V, 10 mA, and one sample at slow_cold,
+VIN 3.6 V, 0.1 mA settled in the high state (VOUT 3.60 V, note 4.8). The
+runs at typical and fast_hot, 27 and 85 C, were not rerun with the shunt.
+The transient benches do not use it, so they still show that no node is
+left to leakage.
 
 4.10 Mismatch of VOUT by device group after the enlargement
 -----------------------------------------------------------

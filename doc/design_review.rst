@@ -214,11 +214,13 @@ or run that covers each case. Rows that are still missed stand in
        (in the loop and dropout benches with the rppd string nodes typed
        out by string_hints.tcl), the transient fallback switched off in
        every bench, the dummy ring left out of the simulated core as LVS
-       leaves it out, and a dropout sweep that ends at 1.3 V.
+       leaves it out, a dropout sweep that ends at 1.3 V, and a 0.1 pS
+       shunt on every node in the vout bench.
      - vout_corners, psr, phase_margin and dropout give a value at every
-       corner (signoff sim of loop and dropout after the change). 29 of
-       1,080 vout_mismatch runs still fail their operating point, at once
-       and without a time-out (op_convergence, run_time).
+       corner (signoff sim of loop and dropout after the change). Of the
+       vout_mismatch runs rerun with the shunt, 1 of 600 still fails its
+       operating point, at once and without a time-out (op_convergence,
+       run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.
