@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * bandgap_hints.inc    operating-point hints of the bandgap
 * ------------------------------------------------------------------------------
-* Included by klareg_hints.inc and by the bandgap benches, which name the
-* bandgap xdut.xcore.xbandgap as the regulator does and set hint_vin to the
+* Included by klareg_hints.inc and by the bgstart bench, which names the
+* bandgap xdut.xcore.xbandgap as the regulator does and sets hint_vin to the
 * supply. The working state is a DC solution whether or not the start-up
 * branch works, so these hints reach it even where the start-up is cut; the
 * start-up transients begin from all nodes at 0 (uic) and ignore them.

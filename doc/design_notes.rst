@@ -445,7 +445,10 @@ the state of note 1.2, with PG low, every mirror leg on and the amplifier
 pair in triode, which the enlarged bg_amp makes a DC solution again at
 those samples. The start-up transients from all nodes at 0 reached the
 working state at every corner that completed. The source string of the
-IAMP legs is not re-sized yet, and the case is listed as high_state.
+IAMP legs is not re-sized yet, and the case is listed as high_state. In the
+.ci/run of commit 8bccfd2, with the vout bench's shunt (note 4.11), the
+solver settled there in 3 of the 1,080 runs, all at slow_cold, -40 C and
+VIN 3.6 V.
 
 4.9 Operating point at the slow corner: rppd strings and sweep points
 --------------------------------------------------------------------

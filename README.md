@@ -43,14 +43,11 @@ tied to VSS in the top cell, so no test path can open.
 
 ## 2. Results by corner
 
-Every figure below comes from one run of `signoff run signoff/klareg.toml`
-in a clean clone of commit 4e7bf77, with bg_core simulated from its drawn
-layout and every other block from its schematic with estimated wire loads.
-Later commits left the netlists as they were. They changed the supply and
-devices benches to one sequence of dips, ran the bandgap start-up with
-mismatch at VIN 1.6 V only, and added the rows loop_gain_margin and
-bg_started, so the figures of those benches and rows come from that run in
-their earlier form, or from the loop figures it printed.
+Every figure below comes from one run of `.ci/run` in a clean clone of
+commit 8bccfd2, whose `signoff run signoff/klareg.toml` simulated bg_core
+from its drawn layout and every other block from its schematic with
+estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
+stands in `signoff/pending`.
 
 The first table gives the rows whose every run gave a figure: the worst
 figure at each corner, and the least margin to the limit over the corners.
@@ -59,51 +56,55 @@ dash marks a corner where the row does not run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|
-| vout_typical | 1.164 to 1.236 V | 1.204 | - | - | 0.032 |
+| vout_typical | 1.164 to 1.236 V | 1.204 | - | - | 0.0319 |
 | vout_corners | 1.164 to 1.236 V | 1.204 | 1.207 | 1.19 | 0.0256 |
+| dropout | at most 0.3 V | - | 0.2028 | - | 0.0972 |
+| phase_margin | at least 50 deg | 74.05 | 71.99 | 78.15 | 22 |
 | psr | at least 40 dB | 47.88 | 46.37 | 49.49 | 6.37 |
 | undershoot | at most 0.04 V | 0.006496 | 0.005895 | 0.007126 | 0.0329 |
+| iq | at most 60 uA | 47.22 | - | - | 12.8 |
 | noise (stretch) | at most 60 uV | 204.5 | 193.3 | 210.5 | -150 |
 | bg_phase_margin | at least 50 deg | 64.48 | 66 | 62.04 | 12 |
-| bg_startup | at most 100 us | 78.43 | 90.87 | 74.89 | 9.13 |
+| bg_startup | at most 100 us | 74.58 | 86.79 | 72.17 | 13.2 |
 | bg_startup_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
+| loop_gain_margin | at least 10 dB | 11.57 | 11.97 | 11.15 | 1.15 |
+| bg_started | at least 1 count | 1 | 1 | 1 | 0 |
+| bg_startup_mismatch | at most 100 us | - | 108.5 | - | -8.45 |
+| bg_startup_off_mismatch | at most 0.1 uA | - | 1.007e-10 | - | 0.1 |
 
-The second table gives the rows of which some runs gave no figure, with the
-range of the runs that did. `signoff/pending` gives the reason of each.
+The second table gives the rows where some runs gave no figure.
 
 | Row | Limit | Figures where measured | Runs without a figure |
 |-----|-------|------------------------|-----------------------|
-| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,049 runs, 2 runs in the high state (3.600 and 3.556 V) | 29 of 1,080, operating point |
-| dropout | at most 300 mV | 185 mV at 85 C | -40 C, DC sweep |
-| phase_margin | at least 50 deg | 74.0 to 78.3 deg at typical and fast_hot | slow_cold, operating point |
-| loop_gain_margin (own) | at least 10 dB | 11.2 to 12.2 dB at typical and fast_hot | slow_cold, operating point |
-| startup | at most 200 us | 118.5 us at fast_hot, 129.8 us at slow_cold | typical, transient stopped |
-| startup_preset_closed (own) | 0 paths | 0 at slow_cold and fast_hot | typical, transient stopped |
-| startup_preset_settled (own) | 1 | 1 at slow_cold and fast_hot | typical, transient stopped |
-| iq | at most 60 uA | none | typical, transient stopped at 76.7 us |
-| bg_startup_mismatch (own) | at most 100 us | 76.2 to 109.8 us, 3 of 30 over 100 us at VIN 1.6 V | 1 of 30 at VIN 3.6 V (no longer run), high state |
-| supply_vout_peak (own) | at most 1.32 V | 1.202 to 1.230 V (earlier form), 1.197 to 1.208 V (present form, signoff sim at the three corners) | 19 of 24 (earlier form), 8 of 12 (present form), transient stopped or operating point |
-| supply_vref_peak (own) | at most 0.65 V | 0.610 to 0.632 V (earlier form), 0.603 to 0.617 V (present form) | as above |
-| supply_recovery (own) | at most 200 us | 108.8 to 120.1 us at VIN 1.6 V (present form) | 11 of 12 (earlier form), 3 of 6 at VIN 3.6 V (present form) |
-| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | every run of either form, transient stopped |
+| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,073 runs; 3 runs in the high state at slow_cold, -40 C, VIN 3.6 V (3.600, 3.560 and 3.560 V) | 4 of 1,080, operating point (3 at fast_hot, 27 C, VIN 3.6 V; 1 at slow_cold, -40 C, VIN 3.6 V) |
+| startup | at most 200 us | 118.5 us at fast_hot, 129.8 us at slow_cold | typical, transient stopped at 104.6 us |
+| startup_preset_closed (own) | 0 paths | 0 at slow_cold and fast_hot | typical, as above |
+| startup_preset_settled (own) | 1 | 1 at slow_cold and fast_hot | typical, as above |
+| supply_vout_peak (own) | at most 1.32 V | 1.197 to 1.208 V in the 4 runs at VIN 1.6 V that finished | 8 of 12, transient stopped |
+| supply_vref_peak (own) | at most 0.65 V | 0.603 to 0.617 V in the same 4 runs | as above |
+| supply_recovery (own) | at most 200 us | 108.8 to 120.1 us at VIN 1.6 V | 3 of 6, transient stopped at VIN 3.6 V |
+| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped at 1.30 ms |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
 corner, supply, load and temperature. The runs without a figure fail on the
-solver: operating points at the slow corner need gmin stepping, some
-mismatch samples end with a singular matrix, and the whole-circuit
-transients stop with "timestep too small" in the npn13G2 units of the drawn
-core (design notes 4.5, 4.6 and 4.8). The bandgap's high state is a DC solution
-again in a few samples at slow_cold with VIN 3.6 V. The noise row is a
-stretch goal, printed and gating nothing. The bandgap dominates the noise,
-and the VREF low-pass that would meet it is not built.
+solver: a few mismatch samples end with a singular matrix, and the
+whole-circuit transients stop with "timestep too small" in the npn13G2
+units, on the return of the supply from a dip and in the start-up at
+typical, with the schematic core as well as the drawn one (design notes
+4.6, 4.9 and 4.11). The bandgap's high state is a DC solution again in a
+few samples at slow_cold, -40 C, VIN 3.6 V (design notes 4.8). Two of the
+30 mismatch samples of the bandgap start-up settle after more than 100 us
+(design notes 1.17). The noise row is a stretch goal, printed and gating
+nothing. The bandgap dominates the noise, and the VREF low-pass that would
+meet it is not built.
 
 The drawn core signs off on its own in `signoff run signoff/bg_core.toml`
 (SIGNOFF PASS in the same clean clone): the kit's DRC deck finds nothing,
 LVS matches, the own rule script (LU.b and the wide-line spacing rules)
 counts 0 violations, and VREF of the bandgap with the extracted core lies
 from 0.5974 to 0.6025 V over the three corners. The core measures 248.45 by
-277.99 um (69,084 um²) with 3,565 fF of extracted wiring capacitance, and
+277.99 um (69,067 um²) with 3,565 fF of extracted wiring capacitance, and
 the planted R1 short is caught.
 
 At the operating point at typical the bandgap gives VREF = 0.6003 V (bgloop
@@ -156,36 +157,31 @@ about 1.5 s in ngspice (plain ngspice on the run folder of
 `signoff sim signoff/klareg.toml vout --corner typical --at vdd=1.6
 --at temp=-40 --at iload=0.1m --samples 2`, with bg_core extracted and its
 dummy units left out). At the slow corner every run needs dynamic gmin
-stepping and takes 15 to 30 s, so the 1,080 runs of vout_mismatch took
-39 minutes of the sign-off run on eight cores, against the plan's 2 s a run.
-The table below gives the wall time of each bench in the sign-off run of
-commit 4e7bf77 in a clean clone on eight cores, from the first deck written
-to the last log closed, with the benches sharing the cores.
+stepping and takes 15 to 60 s, against the plan's 2 s a run. The table
+below gives the wall time of each bench in the `.ci/run` of commit 8bccfd2
+in a clean clone on eight cores, from the first deck written to the last
+log closed, with the benches sharing the cores.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| vout | 1,094 | 41 min |
-| supply (two sequences and a bandgap copy, the earlier form) | 24 | 53 min |
-| bgstart (with 60 mismatch runs) | 66 | 16 min |
-| devices (two sequences, the earlier form) | 4 | 8 min |
-| startup | 3 | 7 min |
-| loop | 6 | 6 min |
-| dropout, step, psr, bgloop, noise, iq | 18 | 2 min or less each |
-| planted fault startup_cut (bgstart at every corner) | 6 | 4 min |
+| supply | 12 | 17 min |
+| vout | 1,094 | 16 min |
+| bgstart (with 30 mismatch runs) | 36 | 9 min |
+| startup | 3 | 6 min |
+| iq | 1 | 6 min |
+| devices | 2 | 6 min |
+| step | 3 | 3 min |
+| dropout, loop, noise, psr, bgloop | 20 | 1.5 min or less each |
+| planted fault startup_cut (bgstart at every corner) | 6 | 1.5 min |
 
-The whole of `.ci/run` took 117 minutes, of which the spec check of
-klareg.toml took 112 minutes, against the 45 minutes aimed at and close to
-the 120 minutes that CI allows. The supply bench now runs one sequence
-without the bandgap copy, the devices bench two runs, and the bandgap
-start-up with mismatch 30 runs at VIN 1.6 V, and the ramp and dip benches
-run first beside the operating points. The CI time of that form was not
-measured by a whole run. The supply and devices benches of that form took
-14 minutes for their 15 runs on eight cores under `signoff sim` at the three
-corners.
+The spec check of klareg.toml took 43 minutes (2,598 s), and the whole of
+`.ci/run` 46 minutes 18 seconds, against the 45 minutes aimed at. Runs that
+stop with "timestep too small" end early, so the supply and devices benches
+will take longer once they run through.
 
-A run whose operating point fails stops within seconds, because the
-transient fallback of ngspice is switched off in every bench, and no run is
-cut off by a time-out.
+A run whose operating point fails stops within seconds to minutes, by
+count, because the transient fallback of ngspice is switched off in every
+bench, and no run is cut off by a time-out.
 
 ## 6. Documents
 
