@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart supply
 TYPICAL  := build/typical
 
-.PHONY: all netlist layout bench crossings test signoff tcltest clean
+.PHONY: all netlist layout bench crossings split test signoff tcltest clean
 
 all: netlist
 
@@ -90,6 +90,29 @@ crossings: netlist layout
 	    --samples 0 --at iload=0.1m,10m -j $(JOBS) --out build/crossings/regulator || status=1; \
 	$(SIGNOFF) sim crossings/crossings.toml bgstart --corner $$corners \
 	    --samples 0 -j $(JOBS) --out build/crossings/bandgap || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Mismatch split of VOUT by device group, outside the sign-off
+# ------------------------------------------------------------------------------
+# Each group's copy of the project has mm_ok=0 on every kit device outside the
+# group (benches/split.tcl), and its vout bench runs with 30 samples on the
+# schematic core at typical, 85 C, VIN 1.6 V and 10 mA. signoff sim prints the
+# sigma of VOUT of each group.
+SPLIT_GROUPS := bg_npn bg_res bg_mirror amp_pair amp_load ea_pair ea_load divider other
+
+split: netlist layout
+	status=0; \
+	for group in $(SPLIT_GROUPS); do \
+	    copy=build/split/$$group; \
+	    rm -rf $$copy; mkdir -p $$copy/build; \
+	    cp -r benches signoff $$copy/ && cp -r build/layout build/bench $$copy/build/ && \
+	    tclsh benches/split.tcl $$group netlist $$copy/netlist || exit 1; \
+	    echo "== $$group"; \
+	    (cd $$copy && $(SIGNOFF) sim signoff/klareg.toml vout --schematic --corner typical \
+	        --samples 30 --at vdd=1.6 --at iload=10m --at temp=85 -j $(JOBS) \
+	        --out $(CURDIR)/build/split/out_$$group) | grep mismatch || status=1; \
+	done; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -184,8 +184,13 @@ pulls PG and the 24 pF compensation cap down from VIN. A 16-unit string
 settling time at slow_cold and 1.6 V from 86.8 to 68.4 us, but VREF then
 peaked at 0.600 to 0.716 V in the six runs, above the 0.65 V bound of the
 supply rows at slow_cold with VIN 1.6 and 3.6 V (0.669 and 0.716 V),
-against 0.600 to 0.633 V with 24 units. The string stays at 24
-units and bg_startup_mismatch stays open.
+against 0.600 to 0.633 V with 24 units. A 20-unit string (same runs) gave
+75.6 us at slow_cold and 1.6 V and peaks of 0.600 to 0.657 V, still over
+the bound at slow_cold with VIN 3.6 V. The conflict lies in the injector:
+its current follows the gate drive of NS, which grows with VIN, so a string
+short enough for a fast start at 1.6 V overdrives PG at 3.6 V. An injector
+whose current does not grow with VIN would remove it; it is not designed
+yet. The string stays at 24 units and bg_startup_mismatch stays open.
 
 2. Regulator path
 =================
@@ -506,9 +511,11 @@ left to leakage.
 
 The split of the review was repeated on the enlarged circuit: signoff sim of
 the vout bench with --schematic (bg_core from its schematic), typical, 85 C,
-VIN 1.6 V, 10 mA, 30 samples a group, in scratch copies of the netlists
-where every kit device outside the group carries mm_ok=0 (the script that
-wrote the copies was not committed). Sigma of VOUT by group:
+VIN 1.6 V, 10 mA, 30 samples a group, in copies of the netlists where every
+kit device outside the group carries mm_ok=0. The first run used a scratch
+script; `make split` (benches/split.tcl) now writes the same copies and runs
+the same bench, and gave the same sigma for the bg_amp load (0.636 mV).
+Sigma of VOUT by group:
 
 =====================================  =============  ===============
 Group                                  first cut      enlarged

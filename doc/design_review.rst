@@ -203,9 +203,9 @@ or run that covers each case. Rows that are still missed stand in
        centres VREF, and an ldo_ea tail of 22.5 uA for a gain of 88 to 139.
      - vout_corners (met at every corner) and vout_mismatch on the extracted
        core, whose converged runs lie from 1.1793 to 1.2234 V. The split of
-       sigma by group was rerun on the schematic core (design notes,
-       section 4.10): the npn array gives 5.3 mV, every other group 1.7 mV
-       or less.
+       sigma by group was rerun on the schematic core (make split, design
+       notes section 4.10): the npn array gives 5.3 mV, every other group
+       1.7 mV or less.
    * - C2
      - At -40 C and VIN of 3.0 V or more the operating point failed at every
        process, and failed runs were cut by a time-out.

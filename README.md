@@ -129,6 +129,8 @@ configuration in `signoff/`, whole (bg_core.toml for the drawn core alone,
 klareg.toml for every row), and then the project's own Tcl tests
 (`tclsh tests/all.tcl`). `make crossings` runs the shortest bench of each
 block at the crossings of the specification's ranges, outside the sign-off.
+`make split` prints the sigma of VOUT contributed by each device group
+(design notes, section 4.10), also outside the sign-off.
 
 ## 4. Tools
 
@@ -143,7 +145,7 @@ installed by `.ci/run`, apart from make and Tcl.
 | Magic 8.3 | `layout/bg_core.tcl`, the drawn bg_core |
 | Python with KLayout's module (`$PYTHON_EXE`) | `layout/rules.py` and `layout/picture.py` |
 | tclsh 8.6 | bench measurements, the results table and tests |
-| GNU make | `make bench`, `make layout`, `make test`, `make crossings` |
+| GNU make | `make bench`, `make layout`, `make test`, `make crossings`, `make split` |
 
 `signoff` is the project's sign-off. The last line of `signoff run` states
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
