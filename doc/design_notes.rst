@@ -174,10 +174,11 @@ all six points, and on the project started = 1 at slow_cold (86.8 and
 62.1 us).
 
 1.17 Start-up time over mismatch against overshoot
----------------------------------------------------
+--------------------------------------------------
 
-Three of 30 mismatch samples of bgstart at slow_cold and VIN 1.6 V settle
-after 100.8 to 109.8 us. After the 10 us ramp VREF stays near 0 V for about
+Three of 30 mismatch samples of bgstart at slow_cold and VIN 1.6 V settled
+after 100.8 to 109.8 us in the sign-off run of 4e7bf77, and two (at most
+108.5 us) in the .ci/run of 8bccfd2. After the 10 us ramp VREF stays near 0 V for about
 35 us while the injector, held to 0.47 uA by its 24-unit source string,
 pulls PG and the 24 pF compensation cap down from VIN. A 16-unit string
 (scratch copy, signoff sim of bgstart at the three corners) cut the
@@ -229,7 +230,7 @@ corner, 85 C and VIN 1.6 V, where the unity-gain frequency fell to 34 kHz.
 The driver keeps 5 kOhm.
 
 2.5 Error-amplifier pole after the gain was raised
--------------------------------------------------
+--------------------------------------------------
 
 The gain of about 90 to 140 that centres the load term within plus or minus
 5 mV raises the unity-gain frequency at 10 mA to 290 to 370 kHz. With a
@@ -456,7 +457,7 @@ solver settled there in 3 of the 1,080 runs, all at slow_cold, -40 C and
 VIN 3.6 V.
 
 4.9 Operating point at the slow corner: rppd strings and sweep points
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 The loop bench at slow_cold failed its operating point at both loads, with
 a singular matrix reported first in the park replica string of tm_mux, then
@@ -483,28 +484,6 @@ source stepping failed. Allowing 200 Newton iterations a sweep point (itl2)
 only made that point run for over 20 minutes before it was stopped. The
 sweep now ends at 1.3 V, which still holds the 1% crossing near 1.4 V, and
 gives 0.203 V at -40 C and 0.185 V at 85 C (signoff sim at slow_cold).
-
-4.11 A shunt for the mismatch operating points
------------------------------------------------
-
-In the sign-off run 29 of the 1,080 vout_mismatch runs failed their
-operating point, 19 at slow_cold, 6 at typical (all at -40 C) and 4 at
-fast_hot, each with a singular matrix reported in an rppd string and then
-gmin and source stepping failing. Of the solver options tried on one
-failing sample (slow_cold, -40 C, VIN 1.6 V, 0.1 mA, plain ngspice on its
-run folder), itl1 400, gminfactor 3, gminsteps 50, srcsteps 50, pivrel 1e-2
-and pivtol 1e-15 still failed, and rshunt 1e13 converged in 17.7 s. That
-shunt is 0.1 pS from every node to VSS, a tenth of the gmin that ngspice
-already puts across each junction, and carries at most 0.36 pA a node
-against 4 nA in the smallest npn unit. The vout bench now sets it.
-signoff sim of the vout bench with 30 samples then gave a value in 359 of
-360 runs at -40 C over the three corners and in all 240 at slow_cold, 27
-and 85 C (1.1839 to 1.2234 V where the working state was reached); the one
-failure is at slow_cold, VIN 3.6 V, 10 mA, and one sample at slow_cold,
-VIN 3.6 V, 0.1 mA settled in the high state (VOUT 3.60 V, note 4.8). The
-runs at typical and fast_hot, 27 and 85 C, were not rerun with the shunt.
-The transient benches do not use it, so they still show that no node is
-left to leakage.
 
 4.10 Mismatch of VOUT by device group after the enlargement
 -----------------------------------------------------------
@@ -536,6 +515,32 @@ first cut. The npn array still dominates: its draw is 10% of IS per
 instance, so halving its share again would take four times the 720 units.
 The shares of the ldo_ea pair and load grew a little after the amplifier
 was re-sized; their cause was not analysed.
+
+4.11 A shunt for the mismatch operating points
+----------------------------------------------
+
+In the sign-off run 29 of the 1,080 vout_mismatch runs failed their
+operating point, 19 at slow_cold, 6 at typical (all at -40 C) and 4 at
+fast_hot, each with a singular matrix reported in an rppd string and then
+gmin and source stepping failing. Of the solver options tried on one
+failing sample (slow_cold, -40 C, VIN 1.6 V, 0.1 mA, plain ngspice on its
+run folder), itl1 400, gminfactor 3, gminsteps 50, srcsteps 50, pivrel 1e-2
+and pivtol 1e-15 still failed, and rshunt 1e13 converged in 17.7 s. That
+shunt is 0.1 pS from every node to VSS, a tenth of the gmin that ngspice
+already puts across each junction, and carries at most 0.36 pA a node
+against 4 nA in the smallest npn unit. The vout bench now sets it.
+signoff sim of the vout bench with 30 samples then gave a value in 359 of
+360 runs at -40 C over the three corners and in all 240 at slow_cold, 27
+and 85 C (1.1839 to 1.2234 V where the working state was reached); the one
+failure is at slow_cold, VIN 3.6 V, 10 mA, and one sample at slow_cold,
+VIN 3.6 V, 0.1 mA settled in the high state (VOUT 3.60 V, note 4.8). The
+runs at typical and fast_hot, 27 and 85 C, were not rerun before the change
+was committed. In the .ci/run of commit 8bccfd2 the row gave a value in
+1,076 of 1,080 runs: 4 operating points failed (3 at fast_hot, 27 C, VIN
+3.6 V, and the one above), 3 samples at slow_cold, -40 C, VIN 3.6 V settled
+in the high state, and the other 1,073 lay from 1.1793 to 1.2234 V. The
+transient benches do not use it, so a node left to leakage would still
+show there.
 
 5. Layout
 =========

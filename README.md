@@ -47,7 +47,9 @@ Every figure below comes from one run of `.ci/run` in a clean clone of
 commit 8bccfd2, whose `signoff run signoff/klareg.toml` simulated bg_core
 from its drawn layout and every other block from its schematic with
 estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
-stands in `signoff/pending`.
+stands in `signoff/pending`. The `.ci/run` of commit 17f3f95, which added
+`make split` and changed no netlist and no bench deck, wrote the same
+`spec/values.csv` with the same verdict.
 
 The first table gives the rows whose every run gave a figure: the worst
 figure at each corner, and the least margin to the limit over the corners.
@@ -177,7 +179,9 @@ log closed, with the benches sharing the cores.
 | planted fault startup_cut (bgstart at every corner) | 6 | 1.5 min |
 
 The spec check of klareg.toml took 43 minutes (2,598 s), and the whole of
-`.ci/run` 46 minutes 18 seconds, against the 45 minutes aimed at. Runs that
+`.ci/run` 46 minutes 18 seconds, against the 45 minutes aimed at. The same
+benches took 40 minutes (2,411 s) of spec check and 43 minutes 4 seconds of
+`.ci/run` in the clean-clone run of commit 17f3f95 on the same machine. Runs that
 stop with "timestep too small" end early, so the supply and devices benches
 will take longer once they run through.
 
