@@ -111,7 +111,8 @@ split: netlist layout
 	    echo "== $$group"; \
 	    (cd $$copy && $(SIGNOFF) sim signoff/klareg.toml vout --schematic --corner typical \
 	        --samples 30 --at vdd=1.6 --at iload=10m --at temp=85 -j $(JOBS) \
-	        --out $(CURDIR)/build/split/out_$$group) | grep mismatch || status=1; \
+	        --out $(CURDIR)/build/split/out_$$group) > build/split/$$group.log 2>&1 || status=1; \
+	    grep mismatch build/split/$$group.log || status=1; \
 	done; \
 	exit $$status
 

@@ -493,7 +493,8 @@ the vout bench with --schematic (bg_core from its schematic), typical, 85 C,
 VIN 1.6 V, 10 mA, 30 samples a group, in copies of the netlists where every
 kit device outside the group carries mm_ok=0. The first run used a scratch
 script; `make split` (benches/split.tcl) now writes the same copies and runs
-the same bench, and gave the same sigma for the bg_amp load (0.636 mV).
+the same bench, and gave the same sigma for the bg_amp load (0.636 mV) and
+the divider (0.748 mV), the two groups rerun with it.
 Sigma of VOUT by group:
 
 =====================================  =============  ===============

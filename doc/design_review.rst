@@ -99,8 +99,9 @@ will.
      - risks bg_startup_off and VOUT at slow_cold
      - Release on a current ratio, a PG leg against a sink.
      - bg_startup_off, and own rows bg_startup_mismatch and
-       bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). Three
-       samples take 100.8 to 109.8 us against 100 us (pending).
+       bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). Two
+       samples take more than 100 us, at most 108.5 us, in the .ci/run of
+       8bccfd2 (pending, two attempts in design notes 1.17).
    * - R10
      - The CPU time of the 1,080-run mismatch row rested on an unmeasured
        estimate, and an idle-current transient from zero needs milliseconds
@@ -109,7 +110,7 @@ will.
      - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
        the drift of VOUT printed, and faults aimed at short benches.
      - README (run time per bench and per run, listed as run_time), iq
-       bench (vout_drift).
+       bench (vout_drift): 47.2 uA at typical in the .ci/run of 8bccfd2.
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.
@@ -163,7 +164,8 @@ The start-up cases were run on the bandgap alone.
      - startup and bgstart measurements and their tests. A bandgap start-up
        that ends outside the VREF window now gives no settling time and
        started = 0, which the own row bg_started counts (the planted fault
-       startup_cut).
+       startup_cut, caught in the .ci/run of 8bccfd2 once the bench's
+       operating point started from the bandgap hints).
    * - S4
      - An unselected IBT leg charges its closed gate towards VIN, forward
        biases the switch PMOS, whose well is at VLS, and leaks into VLS and
@@ -264,9 +266,9 @@ or run that covers each case. Rows that are still missed stand in
      - risks psr and stability
      - A 5 pF capacitor from the pass gate to VIN, and the amplifier pole
        raised with its gm.
-     - psr, 46.4 dB or more at every corner. phase_margin (74.0 to 78.3
-       degrees) and own row loop_gain_margin (11.2 to 12.2 dB) at typical and
-       fast_hot, no value at slow_cold (pending).
+     - psr, 46.4 dB or more at every corner. phase_margin (72.0 to 78.3
+       degrees) and own row loop_gain_margin (11.15 to 12.53 dB) at every
+       corner and both loads, in the .ci/run of 8bccfd2.
    * - C9
      - QK had VCE of about VIN - 0.9 V, 2.7 V at 3.6 V.
      - risks the 3.6 V supply range

@@ -85,7 +85,7 @@ The second table gives the rows where some runs gave no figure.
 | supply_vout_peak (own) | at most 1.32 V | 1.197 to 1.208 V in the 4 runs at VIN 1.6 V that finished | 8 of 12, transient stopped |
 | supply_vref_peak (own) | at most 0.65 V | 0.603 to 0.617 V in the same 4 runs | as above |
 | supply_recovery (own) | at most 200 us | 108.8 to 120.1 us at VIN 1.6 V | 3 of 6, transient stopped at VIN 3.6 V |
-| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped at 1.30 ms |
+| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped (fast_hot at 67.6 us, slow_cold at 1.30 ms) |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
