@@ -17,7 +17,8 @@ all: netlist
 # ------------------------------------------------------------------------------
 # The npn array section of bg_core.spice is typed out by bg_array.tcl. The
 # sign-off run compares the committed file with this one.
-netlist: build/netlist/bg_core.spice build/bench/string_hints.inc
+netlist: build/netlist/bg_core.spice build/bench/string_hints.inc \
+         build/bench/bandgap_zero.inc build/bench/klareg_zero.inc
 
 build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 	mkdir -p build/netlist
@@ -28,6 +29,13 @@ build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 build/bench/string_hints.inc: benches/string_hints.tcl
 	mkdir -p build/bench
 	tclsh benches/string_hints.tcl $@
+
+# The zero initial conditions of the start-up benches are typed out from the
+# hint files by zero_start.tcl. The sign-off run compares the committed files
+# with these.
+build/bench/%_zero.inc: benches/zero_start.tcl benches/%_hints.inc benches/bandgap_hints.inc
+	mkdir -p build/bench
+	tclsh benches/zero_start.tcl benches/$*_hints.inc $@
 
 # Terminal nodes of every MOS and npn, saved by the devices bench, with the
 # drawn bg_core as it is simulated

@@ -4,8 +4,10 @@
 * Included by klareg_hints.inc and by the bgstart bench, which names the
 * bandgap xdut.xcore.xbandgap as the regulator does and sets hint_vin to the
 * supply. The working state is a DC solution whether or not the start-up
-* branch works, so these hints reach it even where the start-up is cut; the
-* start-up transients begin from all nodes at 0 (uic) and ignore them.
+* branch works, so these hints reach it even where the start-up is cut. A
+* uic transient would start from them, so the start-up benches also include
+* bandgap_zero.inc or klareg_zero.inc, typed out from the hints by
+* zero_start.tcl, which set every hinted node to 0 V at the start.
 .nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.02} v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.02}
 +        v(xdut.xcore.xbandgap.xopen.xcore.amp_s)={hint_vin-0.047}
 +        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.948} v(xdut.xcore.xbandgap.xopen.xamp.tail)=0.223

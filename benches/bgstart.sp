@@ -24,6 +24,10 @@ xdut vin 0 vref iea ibt ipark bgstart_top
 .param hint_vin={vdd}
 .nodeset v(vref)=0.600
 .include bandgap_hints.inc
+* ngspice starts a uic transient from the .nodeset values, so every hinted
+* node gets an .ic of 0 V for the start from all nodes at 0
+.ic v(vref)=0
+.include bandgap_zero.inc
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -16,6 +16,9 @@ xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 .param hint_vin={vdd}
 .param hint_load={iload}
 .include klareg_hints.inc
+* ngspice starts a uic transient from the .nodeset values, so every hinted
+* node gets an .ic of 0 V for the start from all nodes at 0
+.include klareg_zero.inc
 
 * bond wire and off-chip capacitor
 lbond vout bond 2n
@@ -33,6 +36,14 @@ rtck  tck 0 1k
 rtdi  tdi 0 1k
 rten  ten 0 1k
 rtrst trst_n 0 1k
+
+* Device convergence in the npn13G2 units: each unit carries about 10 nA,
+* and with the kit's default abstol of 1 pA the convergence test of each unit
+* held the current through its 52 Ohm internal collector resistance (rci of
+* the Nx=1 card) to 0.05 nV, so a step cut in the array, as on the VDDC
+* detector's edge, ended in 'timestep too small'. 1 nA is 50 nV across rci;
+* the node voltages are still held to reltol and vntol.
+.option abstol=1e-9
 
 .control
 * operating point without the transient fallback

@@ -446,6 +446,32 @@ proc measure::peak {values} {
     return [tcl::mathfunc::max {*}$values]
 }
 
+# Forward bias of the test mux's PMOS wells: the largest amount by which a
+# terminal of a transmission gate (each list in sides) stands above the well
+# at the same sample. Zero or below means every well junction stays
+# reverse-biased.
+proc measure::forward_bias {well sides} {
+    if {![llength $well]} {
+        error "no samples"
+    }
+    if {![llength $sides]} {
+        error "no terminals"
+    }
+    set worst {}
+    foreach side $sides {
+        if {[llength $side] != [llength $well]} {
+            error "a terminal has [llength $side] samples, the well [llength $well]"
+        }
+        foreach v $side w $well {
+            set bias [expr {$v - $w}]
+            if {$worst eq {} || $bias > $worst} {
+                set worst $bias
+            }
+        }
+    }
+    return $worst
+}
+
 # ------------------------------------------------------------------------------
 # Quiescent current
 # ------------------------------------------------------------------------------
@@ -580,6 +606,11 @@ proc measure::bench {name folder} {
             set data [transient $folder supply.data [lindex [column $point stop] 0] "the supply run"]
             print vout_peak [peak [column $data vout]]
             print vref_peak [peak [column $data vref]]
+            set sides {}
+            foreach name {vref ntap ipark ibt atest} {
+                lappend sides [column $data $name]
+            }
+            print well_forward [forward_bias [column $data well] $sides]
 
             # with no load an overshoot bleeds only through the divider
             if {$load > 0} {

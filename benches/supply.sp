@@ -15,6 +15,9 @@ xdut vin 0 vout vout atest tck tdi ten trst_n klareg
 .param hint_vin={vdd}
 .param hint_load={iload}
 .include klareg_hints.inc
+* ngspice starts a uic transient from the .nodeset values, so every hinted
+* node gets an .ic of 0 V for the start from all nodes at 0
+.include klareg_zero.inc
 
 * bond wire and off-chip capacitor
 lbond vout bond 2n
@@ -36,12 +39,20 @@ rtrst trst_n 0 1k
 * load for the control section
 vload load 0 dc {iload}
 
+* Device convergence in the npn13G2 units: each unit carries about 10 nA,
+* and with the kit's default abstol of 1 pA the convergence test of each unit
+* held the current through its 52 Ohm internal collector resistance (rci of
+* the Nx=1 card) to 0.05 nV, so a step cut in the array, as on the VDDC
+* detector's edge, ended in 'timestep too small'. 1 nA is 50 nV across rci;
+* the node voltages are still held to reltol and vntol.
+.option abstol=1e-9
+
 .control
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.xcore.vref) v(load) v(stop)
+save v(vin) v(vout) v(xdut.xcore.vref) v(load) v(stop) v(xdut.xcore.xmux.ntap) v(xdut.xcore.ipark) v(xdut.xcore.ibt) v(atest)
 
 * working point at the same corner and load
 op
@@ -56,6 +67,13 @@ tran 0.5u $&stop 0 100n uic
 let vin = v(vin)
 let vout = v(vout)
 let vref = v(xdut.xcore.vref)
-wrdata supply.data vin vout vref
+* the terminals of the test mux's transmission gates, against the PMOS
+* wells on VIN
+let well = v(vin)
+let ntap = v(xdut.xcore.xmux.ntap)
+let ipark = v(xdut.xcore.ipark)
+let ibt = v(xdut.xcore.ibt)
+let atest = v(atest)
+wrdata supply.data vin vout vref well ntap ipark ibt atest
 .endc
 .end

@@ -193,6 +193,34 @@ short enough for a fast start at 1.6 V overdrives PG at 3.6 V. An injector
 whose current does not grow with VIN would remove it; it is not designed
 yet. The string stays at 24 units and bg_startup_mismatch stays open.
 
+1.18 VREF peak of a start from all nodes at 0
+---------------------------------------------
+
+From all nodes at 0 (note 4.12) VREF peaked at 0.6501 V at 67.8 us in the
+first start of the supply bench at fast_hot, VIN 1.6 V, over the 0.65 V of
+the supply row. The VREF-gated sink on the sense node, 1 um wide, was meant
+only for a core saturated above 1 V. Its threshold falls with temperature,
+so a wider one ends the injection as VREF passes 0.6 V at 85 C while it
+stays off near 0.6 V at -40 C. In scratch runs of that supply run the peak
+was 0.641, 0.629 and 0.618 V with 2, 4 and 8 um, the settling time
+unchanged at 74.8 us. The sink is now 8 um wide; the bandgap bench settled
+in 91.1 us at slow_cold, VIN 1.6 V (90.9 us before) and 74.1 and 54.0 us at
+typical (signoff sim of a scratch copy).
+
+1.19 High state removed by a release on VREF
+--------------------------------------------
+
+The high state of note 4.8 (PG low, every mirror leg in triode, VREF near
+VIN) held because the core's two branches swap their order at such
+currents, so the amplifier keeps PG low. bg_startup now has a stack of two
+NMOS diodes on VREF that mirrors into a PMOS pulling PG up: it passes 10 nA
+once VREF reaches 0.88 V at ff, 85 C (1.42 V at ss, -40 C) and 17 uA at
+3.4 V, and at the working 0.6 V between 20 fA and 0.6 nA (scratch DC sweeps
+of the stack). signoff sim of the vout bench at slow_cold, -40 C, VIN 3.6 V
+with 30 samples, where the solver had settled in the high state in 1 of
+the 60 runs just before the change, then gave 1.193 to 1.2144 V in all 60
+runs, with no operating point failing.
+
 2. Regulator path
 =================
 
@@ -331,6 +359,27 @@ The start-up at fast_hot stopped at 41 us as the detector node fell from
 defined pull-up of 0.19 uA, doubled while CLR is asserted, so the edge
 regenerates, and its longest device is 10 um.
 
+3.9 Test-mux wells and a floating IBT
+-------------------------------------
+
+The supply bench now prints the largest amount by which a terminal of a
+test-mux transmission gate stands above its PMOS well. With the wells on
+VLS it read 0.50 and 0.65 V in the two runs at VIN 1.6 V that finished
+(scratch runs of the bench before note 4.12):
+VLS rises only once the bandgap runs and falls to 0 V in each dip, while
+IBT floated up to 0.83 V before VLS rose (its shunt is gated from VLS) and
+the tap stayed near half the held VOUT in the dips. The wells now sit on
+VIN, and two NMOS diodes hold IBT at 1.2 to 1.9 V for 1 to 6 uA while the
+shunt is off, which keeps 3.6 V off the gates of the shunt and of the NMOS
+half; at the 0.5 V of a read they draw 7 fA to 0.56 nA (scratch DC sweeps at
+ss, -40 C and ff, 85 C). In the supply bench from all nodes at 0 VREF,
+IPARK and ATEST then stayed below the wells throughout and IBT within
+2 mV of them, but the tap stood 0.27 to 0.28 V above VIN in the dip to
+0.3 V at VIN 1.6 V, because the 1 uF output capacitor holds VOUT and the
+divider holds the tap at half of it while VIN falls (signoff sim of a
+scratch copy). No on-chip rail stays above the tap there. The row
+supply_well_forward keeps the bound of 0 V and stays listed.
+
 4. Whole circuit
 ================
 
@@ -454,7 +503,7 @@ working state at every corner that completed. The source string of the
 IAMP legs is not re-sized yet, and the case is listed as high_state. In the
 .ci/run of commit 8bccfd2, with the vout bench's shunt (note 4.11), the
 solver settled there in 3 of the 1,080 runs, all at slow_cold, -40 C and
-VIN 3.6 V.
+VIN 3.6 V. Note 1.19 removes the state.
 
 4.9 Operating point at the slow corner: rppd strings and sweep points
 ---------------------------------------------------------------------
@@ -542,6 +591,62 @@ was committed. In the .ci/run of commit 8bccfd2 the row gave a value in
 in the high state, and the other 1,073 lay from 1.1793 to 1.2234 V. The
 transient benches do not use it, so a node left to leakage would still
 show there.
+
+4.12 Start-up benches began from the hints
+------------------------------------------
+
+ngspice starts a uic transient from the .nodeset values wherever a node has
+no .ic: a two-capacitor deck with a .nodeset of 1 V on one node started its
+transient at 1 V there. The startup, supply, devices and bgstart benches
+include the operating-point hints for their operating points, so their
+start-up transients began with the hinted nodes at their working voltages,
+not from all nodes at 0 as their comments said: in a scratch run of the
+supply bench at typical, VIN 1.6 V, the kick stack stood at 1.03 to 1.13 V
+and the detector's bias node at -0.98 V 5 ns into the run, with VIN at
+0.7 mV. Every start-up figure of earlier runs (the startup, supply, devices
+and bgstart rows, the crossings of section 6 and the bg_startup_mismatch
+attempts of note 1.17) was made that way. zero_start.tcl now types out an
+.ic of 0 V for every hinted node (bandgap_zero.inc and klareg_zero.inc,
+checked by signoff's rebuilt items), and those benches include it; an .ic
+leaves their plain operating points alone. From all nodes at 0 the bandgap
+bench settled in 74.9 and 49.3 us at fast_hot (VIN 1.6 and 3.6 V), 78.4 and
+51.6 us at typical and 90.9 and 65.0 us at slow_cold, and the startup bench
+in 119.7, 125.0 and 131.1 us at fast_hot, typical and slow_cold with every
+preset path cleared (signoff sim of a scratch copy). VREF's start-up peak
+at VIN 1.6 V rose to 0.621 to 0.650 V, over the 0.65 V of the supply row at
+fast_hot, which note 1.18 mends.
+
+4.13 Device convergence of the npn units in the transients
+----------------------------------------------------------
+
+Each unit of the npn array carries about 10 nA, and ngspice's convergence
+test of a VBIC device compares each branch current with reltol times the
+current plus abstol. With the kit's default abstol of 1 pA that holds the
+current through a unit's 52 Ohm internal collector resistance (rci of the
+Nx=1 card) to 0.05 nV, and the test includes the charge currents, so it
+tightens further as the step is cut. Runs with every node saved showed what
+the circuit did where the transients stopped: at the VDDC detector's edge
+(104.7 us at typical and 116.7 us at slow_cold, VIN 1.6 V, the detector
+node falling at 0.6 to 1 V/us while its buffer turned) and on the returns
+from the dips (the kick stack's first node jumping 0.28 V in one 20 ns step
+as VIN rose at 3 V/us). Each time the unit first in the list was named and
+the step fell to 1e-19 s. abstol was tried on reproducers of those runs:
+1e-10, 1e-9 and 1e-8 each passed some stops and met others elsewhere (1e-8
+stopped the slow_cold, VIN 3.6 V supply run at 47 us, earlier than 1e-9),
+and itl4 of 30 or 40 changed nothing. The startup, supply and devices
+benches now set abstol to 1 nA, which completed the most runs of those
+tried: the startup bench at all three corners, and the supply bench in 5
+runs, with 6 stopped and one unfinished when the run was ended (signoff sim
+of a scratch copy). 1 nA is 50 nV across rci; the node voltages are still
+held to reltol and vntol. Before note 4.12, with the hinted start, the
+startup bench settled in 118.4 and 129.8 us at fast_hot and slow_cold with
+1 nA against 118.5 and 129.8 us with 1 pA. A larger coupling capacitor on the detector
+node and gmin of 0.1 nS each passed one stop too, and were not kept: the
+capacitor met other stops in the same set of runs, and the gmin is a
+leakage of 0.1 nS on every junction, set only to satisfy the solver. The
+other supply runs at VIN 3.6 V and both devices runs still stop, on the
+return from the 1 ms dip (1.301 ms) or in the first start at slow_cold
+(83.5 us).
 
 5. Layout
 =========

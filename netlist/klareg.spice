@@ -33,7 +33,7 @@ xshift0  VLS VDDC VSS CLR VSS SEL0 SELB0 tm_shift
 xshift1  VLS VDDC VSS CLR VSS SEL1 SELB1 tm_shift
 xshift2  VLS VDDC VSS CLR VSS SEL2 SELB2 tm_shift
 xshift3  VLS VDDC VSS CLR VSS SEL3 SELB3 tm_shift
-xmux     VLS VSS SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
+xmux     VIN VLS VSS SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
 +        VREF TAP IBT IPARK ATEST tm_mux
 
 * top-level wire loads

@@ -1,34 +1,46 @@
 * ------------------------------------------------------------------------------
 * tm_mux.spice    analog test multiplexer onto ATEST
 * ------------------------------------------------------------------------------
-.subckt tm_mux VLS VSS SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
+.subckt tm_mux VIN VLS VSS SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
 + VREF TAP IBT IPARK ATEST
 
 * ------------------------------------------------------------------------------
 * Transmission gates
 * ------------------------------------------------------------------------------
-* Every PMOS bulk is on VLS. Minimum length and 2 um keep the closed leakage
-* in the picoamp range at 85 C.
+* Every PMOS bulk is on VIN, not VLS: VLS rises only once the bandgap runs
+* and falls to 0 V in a dip, and a bulk on VLS was forward-biased by up to
+* 0.8 V from IBT in the start-up and by 0.65 V from TAP in the dips. VIN is
+* above every terminal whenever the regulator is powered. The PMOS halves
+* pass little near 0.6 V anyway; the NMOS halves carry the reads. Minimum
+* length and 2 um keep the closed leakage in the picoamp range at 85 C.
 
 * path 0, park
 xmn_tg0    IPARK   SEL0    ATEST   VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmp_tg0    IPARK   SELB0   ATEST   VLS     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_tg0    IPARK   SELB0   ATEST   VIN     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * path 1, VREF
 xmn_tg1    VREF    SEL1    ATEST   VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmp_tg1    VREF    SELB1   ATEST   VLS     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_tg1    VREF    SELB1   ATEST   VIN     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * path 2, divider tap
 xmn_tg2    ntap    SEL2    ATEST   VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmp_tg2    ntap    SELB2   ATEST   VLS     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_tg2    ntap    SELB2   ATEST   VIN     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * path 3, bias current
 xmn_tg3    IBT     SEL3    ATEST   VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmp_tg3    IBT     SELB3   ATEST   VLS     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmp_tg3    IBT     SELB3   ATEST   VIN     sg13_hv_pmos w=2u    l=0.5u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * IBT is shunted to VSS while its path is closed, so the sourced current
-* cannot lift IBT above VLS and leak through the PMOS of its gate.
+* cannot lift IBT and leak through its gate.
 xmn_ibt    IBT     SELB3   VSS     VSS     sg13_hv_nmos w=1u    l=0.6u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* Before VLS rises the shunt is off and the core mirror would lift IBT to
+* VIN, 3.6 V across the gates of the shunt and the NMOS half. Two NMOS diodes
+* hold it at 1.2 to 1.9 V for 1 to 6 uA and under 2.6 V for 50 uA. At the
+* 0.5 V of a read they draw 7 fA (ss, -40 C) to 0.56 nA (ff, 85 C) of the
+* microamps read (scratch DC sweeps of the pair).
+xmn_clamp1 IBT     IBT     nclamp  VSS     sg13_hv_nmos w=4u    l=1u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+xmn_clamp2 nclamp  nclamp  VSS     VSS     sg13_hv_nmos w=4u    l=1u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 
 * ------------------------------------------------------------------------------
 * Tap isolation
@@ -179,4 +191,5 @@ xw_npd     npd     VSS                     cparasitic   c=2f
 xw_nnor1   nnor1   VSS                     cparasitic   c=1f
 xw_nnor2   nnor2   VSS                     cparasitic   c=1f
 xw_nnor3   nnor3   VSS                     cparasitic   c=1f
+xw_nclamp  nclamp  VSS                     cparasitic   c=1f
 .ends tm_mux

@@ -445,13 +445,46 @@ test peak-empty "no samples fail" -body {
     measure::peak {}
 } -returnCodes error -result "no samples"
 
-# VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at 400 us
-proc supply_files {folder events load {vout_op 1.2}} {
+test forward-bias-first "the worst terminal first, at its last sample" -body {
+    format %.3f [measure::forward_bias {1.0 1.0 1.0} {{0.5 0.3 1.2} {0.2 0.3 1.05}}]
+} -result 0.200
+
+test forward-bias-last "the worst terminal last, at its first sample" -body {
+    format %.3f [measure::forward_bias {1.0 1.0 1.0} {{0.9 0.3 1.05} {1.2 0.5 0.9}}]
+} -result 0.200
+
+test forward-bias-reverse "wells above every terminal give the smallest reverse bias" -body {
+    format %.3f [measure::forward_bias {2.0 2.0} {{0.6 0.5} {1.5 0.1}}]
+} -result -0.500
+
+test forward-bias-short "a terminal with fewer samples fails" -body {
+    measure::forward_bias {1.0 1.0} {{0.5 0.5} {0.5}}
+} -returnCodes error -result "a terminal has 1 samples, the well 2"
+
+test forward-bias-empty "no samples fail" -body {
+    measure::forward_bias {} {{}}
+} -returnCodes error -result "no samples"
+
+# VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at
+# 400 us, the well 50 mV under the supply, the tap at half VOUT, IPARK at VREF, IBT
+# and ATEST at 0, and a glitch of 0.5 V above the well at 700 us on the
+# terminal named by glitch; without it VREF stands at most 0.35 V above the
+# well, on the falling supply edges
+proc supply_files {folder events load {vout_op 1.2} {glitch ibt}} {
     lassign [dipping $events 900e-6] times supplies values
-    set text " time vin vout vref\n"
+    set text " time vin vout vref well ntap ipark ibt atest\n"
     foreach t $times s $supplies v $values {
         set vref [expr {$t > 400e-6 && $t < 401e-6 ? 0.64 : $v}]
-        append text " $t $s [expr {2.0 * $v}] $vref\n"
+        set well [expr {$s - 0.05}]
+        set terminals [dict create vref $vref ntap $v ipark $vref ibt 0.0 atest 0.0]
+        if {$t > 700e-6 && $t < 701e-6} {
+            dict set terminals $glitch [expr {$well + 0.5}]
+        }
+        append text " $t $s [expr {2.0 * $v}] [dict get $terminals vref] $well"
+        foreach name {ntap ipark ibt atest} {
+            append text " [dict get $terminals $name]"
+        }
+        append text "\n"
     }
     file mkdir $folder
     write_file $folder/supply.data $text
@@ -461,17 +494,42 @@ proc supply_files {folder events load {vout_op 1.2}} {
 test command-supply-worst-last "peaks, copy difference and the slowest recovery last" -body {
     supply_files $scratch/supply1 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 1e-3
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply1
-} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nrecovery = 92\.[0-9]+}
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nwell_forward = 0\.5\nrecovery = 92\.[0-9]+}
 
 test command-supply-worst-first "the slowest recovery first" -body {
     supply_files $scratch/supply2 {{10e-6 200e-6 20e-6} {300e-6 500e-6 5e-6} {600e-6 end 10e-6}} 1e-3
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply2
-} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nrecovery = 92\.[0-9]+}
+} -match regexp -result {vout_peak = 1\.2\nvref_peak = 0\.64\nwell_forward = 0\.5\nrecovery = 92\.[0-9]+}
 
 test command-supply-no-load "no recovery figure without a load" -body {
     supply_files $scratch/supply3 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0
     exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply3
-} -match regexp -result {^vout_peak = 1\.2\nvref_peak = 0\.64$}
+} -match regexp -result {^vout_peak = 1\.2\nvref_peak = 0\.64\nwell_forward = 0\.5$}
+
+test command-supply-well-vref "a VREF above the well counts" -body {
+    supply_files $scratch/supply6 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0 1.2 vref
+    exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply6
+} -match regexp -result {well_forward = 0\.5$}
+
+test command-supply-well-atest "an ATEST above the well counts" -body {
+    supply_files $scratch/supply7 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0 1.2 atest
+    exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply7
+} -match regexp -result {well_forward = 0\.5$}
+
+test command-supply-no-well "a run without the well fails" -body {
+    supply_files $scratch/supply8 {{10e-6 200e-6 10e-6} {300e-6 500e-6 5e-6} {600e-6 end 20e-6}} 0
+    set path $scratch/supply8/supply.data
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set text ""
+    foreach line $lines {
+        append text [join [lreplace $line 4 4] " "] "\n"
+    }
+    write_file $path $text
+    catch {exec tclsh [file join $here .. benches measure.tcl] supply $scratch/supply8} message
+    string match "*the data has no vector well*" $message
+} -result 1
 
 test command-supply-two-events "a run with one dip fails at 1 mA" -body {
     supply_files $scratch/supply4 {{10e-6 200e-6 10e-6} {300e-6 end 5e-6}} 1e-3
