@@ -197,29 +197,41 @@ yet. The string stays at 24 units and bg_startup_mismatch stays open.
 ---------------------------------------------
 
 From all nodes at 0 (note 4.12) VREF peaked at 0.6501 V at 67.8 us in the
-first start of the supply bench at fast_hot, VIN 1.6 V, over the 0.65 V of
-the supply row. The VREF-gated sink on the sense node, 1 um wide, was meant
-only for a core saturated above 1 V. Its threshold falls with temperature,
-so a wider one ends the injection as VREF passes 0.6 V at 85 C while it
-stays off near 0.6 V at -40 C. In scratch runs of that supply run the peak
-was 0.641, 0.629 and 0.618 V with 2, 4 and 8 um, the settling time
-unchanged at 74.8 us. The sink is now 8 um wide; the bandgap bench settled
-in 91.1 us at slow_cold, VIN 1.6 V (90.9 us before) and 74.1 and 54.0 us at
-typical (signoff sim of a scratch copy).
+first start of the supply bench at fast_hot, VIN 1.6 V, 0.1 mV over the
+0.65 V of the supply row. The VREF-gated sink on the sense node, 1 um wide,
+was meant only for a core saturated above 1 V. Its threshold falls with
+temperature, so a wider one ends the injection as VREF passes 0.6 V at
+85 C while it stays off near 0.6 V at -40 C. In scratch runs of that
+supply run the peak was 0.641, 0.629 and 0.618 V with 2, 4 and 8 um, the
+settling time unchanged at 74.8 us. No wider sink was kept. With 8 um the
+operating point of the bg_vref bench of the drawn core (whose Magic netlist
+keeps the npn self-heating) ran in gmin stepping for over 25 minutes at
+slow_cold in a clean-clone CI run, which was stopped, and in plain ngspice
+it failed within 17 s without the release of note 1.19 and converged with
+the sink at 1 um. With the release in place, the bgloop operating point at
+slow_cold failed with 8 um, and with 4 um and hints the bgstart one at
+slow_cold, VIN 1.6 V failed (signoff sim of scratch copies). A 4 um sink
+without the release was not run. The sink stays at 1 um and the peak is
+listed with the supply row.
 
-1.19 High state removed by a release on VREF
---------------------------------------------
+1.19 A release of the high state on VREF
+----------------------------------------
 
 The high state of note 4.8 (PG low, every mirror leg in triode, VREF near
-VIN) held because the core's two branches swap their order at such
-currents, so the amplifier keeps PG low. bg_startup now has a stack of two
-NMOS diodes on VREF that mirrors into a PMOS pulling PG up: it passes 10 nA
-once VREF reaches 0.88 V at ff, 85 C (1.42 V at ss, -40 C) and 17 uA at
-3.4 V, and at the working 0.6 V between 20 fA and 0.6 nA (scratch DC sweeps
-of the stack). signoff sim of the vout bench at slow_cold, -40 C, VIN 3.6 V
-with 30 samples, where the solver had settled in the high state in 1 of
-the 60 runs just before the change, then gave 1.193 to 1.2144 V in all 60
-runs, with no operating point failing.
+VIN) holds because the core's two branches swap their order at such
+currents, so the amplifier keeps PG low. A release was tried in
+bg_startup: a stack of two NMOS diodes on VREF mirrored into a PMOS that
+pulls PG up. It passed 10 nA once VREF reached 0.88 V at ff, 85 C (1.42 V
+at ss, -40 C) and 17 uA at 3.4 V, and at the working 0.6 V between 20 fA
+and 0.6 nA (scratch DC sweeps of the stack). signoff sim of the vout bench
+at slow_cold, -40 C, VIN 3.6 V with 30 samples, where the solver had
+settled in the high state in 1 of the 60 runs without it, gave 1.193 to
+1.2144 V in all 60 runs (with the 8 um sink of note 1.18 in place). It was
+not kept: with it the operating point of the bgloop bench failed at
+slow_cold, also with hints on the release's nodes, on the loop's nodes and
+on the kick stack, and the bgstart operating point at slow_cold, VIN 1.6 V
+failed until its nodes were hinted (signoff sim and plain ngspice on
+scratch copies). The item high_state stays open.
 
 2. Regulator path
 =================
@@ -503,7 +515,7 @@ working state at every corner that completed. The source string of the
 IAMP legs is not re-sized yet, and the case is listed as high_state. In the
 .ci/run of commit 8bccfd2, with the vout bench's shunt (note 4.11), the
 solver settled there in 3 of the 1,080 runs, all at slow_cold, -40 C and
-VIN 3.6 V. Note 1.19 removes the state.
+VIN 3.6 V. Note 1.19 gives a release that was tried and not kept.
 
 4.9 Operating point at the slow corner: rppd strings and sweep points
 ---------------------------------------------------------------------
@@ -614,7 +626,7 @@ bench settled in 74.9 and 49.3 us at fast_hot (VIN 1.6 and 3.6 V), 78.4 and
 in 119.7, 125.0 and 131.1 us at fast_hot, typical and slow_cold with every
 preset path cleared (signoff sim of a scratch copy). VREF's start-up peak
 at VIN 1.6 V rose to 0.621 to 0.650 V, over the 0.65 V of the supply row at
-fast_hot, which note 1.18 mends.
+fast_hot (note 1.18).
 
 4.13 Device convergence of the npn units in the transients
 ----------------------------------------------------------
@@ -710,7 +722,9 @@ the shrink-and-regrow result directly, and leaves notches to the kit's deck.
 the bgstart bench at the crossings below, with every block as its schematic
 (the crossings configuration gives bg_core no layout). The table below gives
 what each bench printed. Runs that failed are listed as failures and are not
-mended yet.
+mended yet. These runs were made before note 4.12, so their start-up
+transients began from the hinted node voltages, not from all nodes at 0;
+they were not rerun since.
 
 .. list-table::
    :header-rows: 1

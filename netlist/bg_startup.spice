@@ -35,28 +35,9 @@ xmn_copy   nk     nk    VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p
 xmn_sink   NS     nk    VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * At VIN 1.6 V a strong start can leave the core saturated with VREF above
-* 1 V, where QK runs out of headroom and the sense leg wins again. This
-* VREF-gated sink releases the injector there. Its threshold falls with
-* temperature, so at 85 C it already draws as VREF passes 0.6 V and ends the
-* injection before VREF overshoots: 8 um cut the start-up peak of VREF at
-* ff, 85 C, VIN 1.6 V from 0.650 to 0.618 V, while at -40 C it stays off
-* near 0.6 V and leaves the slow start as it was (91.1 against 90.9 us).
-xmn_over   NS     VREF  VSS    VSS  sg13_hv_nmos w=8u   l=20u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* ------------------------------------------------------------------------------
-* High-state release
-* ------------------------------------------------------------------------------
-* With PG low every mirror leg runs in triode, VREF sits near VIN and the
-* core's two branches swap their order, so the amplifier holds PG low: a
-* second DC state. Once VREF passes two NMOS thresholds this stack pulls PG
-* up and hands the core back to the amplifier: 10 nA at VREF of 0.88 V
-* (ff, 85 C) to 1.42 V (ss, -40 C) and 17 uA at 3.4 V. At the working VREF
-* of 0.6 V it passes 0.6 nA at ff, 85 C and 20 fA at ss, -40 C into the
-* amplifier's output (scratch DC sweeps of the stack).
-xmn_hs1    nhs    VREF  nhs2   VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_hs2    nhs2   nhs2  VSS    VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmp_hsd    nhs    nhs   VIN    VIN  sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmp_hsp    PG     nhs   VIN    VIN  sg13_hv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* 1 V, where QK runs out of headroom and the sense leg wins again. This weak
+* VREF-gated sink only conducts there and releases the injector.
+xmn_over   NS     VREF  VSS    VSS  sg13_hv_nmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * ------------------------------------------------------------------------------
 * Kick
@@ -119,6 +100,4 @@ xrs_24     rs_23  VSS   VSS    rppd w=1u l=32u b=0
 * wire loads
 xw_ns      NS     VSS cparasitic c=5f
 xw_nq      nq     VSS cparasitic c=5f
-xw_nhs     nhs    VSS cparasitic c=2f
-xw_nhs2    nhs2   VSS cparasitic c=2f
 .ends bg_startup
