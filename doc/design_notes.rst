@@ -638,27 +638,27 @@ current through a unit's 52 Ohm internal collector resistance (rci of the
 Nx=1 card) to 0.05 nV, and the test includes the charge currents, so it
 tightens further as the step is cut. Runs with every node saved showed what
 the circuit did where the transients stopped: at the VDDC detector's edge
-(104.7 us at typical and 116.7 us at slow_cold, VIN 1.6 V, the detector
-node falling at 0.6 to 1 V/us while its buffer turned) and on the returns
-from the dips (the kick stack's first node jumping 0.28 V in one 20 ns step
-as VIN rose at 3 V/us). Each time the unit first in the list was named and
-the step fell to 1e-19 s. abstol was tried on reproducers of those runs:
-1e-10, 1e-9 and 1e-8 each passed some stops and met others elsewhere (1e-8
-stopped the slow_cold, VIN 3.6 V supply run at 47 us, earlier than 1e-9),
-and itl4 of 30 or 40 changed nothing. The startup, supply and devices
-benches now set abstol to 1 nA, which completed the most runs of those
-tried: the startup bench at all three corners, and the supply bench in 5
-runs, with 6 stopped and one unfinished when the run was ended (signoff sim
-of a scratch copy). 1 nA is 50 nV across rci; the node voltages are still
-held to reltol and vntol. Before note 4.12, with the hinted start, the
-startup bench settled in 118.4 and 129.8 us at fast_hot and slow_cold with
-1 nA against 118.5 and 129.8 us with 1 pA. A larger coupling capacitor on the detector
-node and gmin of 0.1 nS each passed one stop too, and were not kept: the
-capacitor met other stops in the same set of runs, and the gmin is a
-leakage of 0.1 nS on every junction, set only to satisfy the solver. The
-other supply runs at VIN 3.6 V and both devices runs still stop, on the
-return from the 1 ms dip (1.301 ms) or in the first start at slow_cold
-(83.5 us).
+(104.7 us at typical and 116.7 us at slow_cold, VIN 1.6 V, the detector node
+falling at 0.6 to 1 V/us while its buffer turned) and on the returns from
+the dips (the kick stack's first node jumping 0.28 V in one 20 ns step as
+VIN rose at 3 V/us). Each time the unit first in the list was named and the
+step fell to 1e-19 s. abstol was tried on reproducers of those runs: 1e-10,
+1e-9 and 1e-8 each passed some stops and met others elsewhere (1e-8 stopped
+the slow_cold, VIN 3.6 V supply run at 47 us, earlier than 1e-9), and itl4
+of 30 or 40 changed nothing. The startup, supply and devices benches now set
+abstol to 1 nA, which completed the most runs of those tried: the startup
+bench at all three corners, and the supply bench in 5 of its 12 runs, with 6
+stopped and the operating point of one failing (the .ci/run of commit
+0ca8d3c, as in signoff sim of a scratch copy). 1 nA is 50 nV across rci; the
+node voltages are still held to reltol and vntol. Before note 4.12, with the
+hinted start, the startup bench settled in 118.4 and 129.8 us at fast_hot
+and slow_cold with 1 nA against 118.5 and 129.8 us with 1 pA. A larger
+coupling capacitor on the detector node and gmin of 0.1 nS each passed one
+stop too, and were not kept: the capacitor met other stops in the same set
+of runs, and the gmin is a leakage of 0.1 nS on every junction, set only to
+satisfy the solver. The other supply runs and both devices runs still stop,
+mostly on the return from the 1 ms dip at VIN 3.6 V (1.301 ms), and in one
+run in the first start at slow_cold, VIN 3.6 V (83.5 us).
 
 5. Layout
 =========
@@ -720,11 +720,10 @@ the shrink-and-regrow result directly, and leaves notches to the kit's deck.
 
 `make crossings` ran the vout, loop and startup benches at 0.1 and 10 mA and
 the bgstart bench at the crossings below, with every block as its schematic
-(the crossings configuration gives bg_core no layout). The table below gives
-what each bench printed. Runs that failed are listed as failures and are not
-mended yet. These runs were made before note 4.12, so their start-up
-transients began from the hinted node voltages, not from all nodes at 0;
-they were not rerun since.
+(the crossings configuration gives bg_core no layout), on commit 0ca8d3c,
+with the start-up transients from all nodes at 0 (note 4.12) and the 1 nA
+current tolerance of note 4.13. The table below gives what each bench
+printed. Runs that failed are listed as failures and are not mended yet.
 
 .. list-table::
    :header-rows: 1
@@ -735,33 +734,35 @@ they were not rerun since.
      - Start-up (1 mA bench run at 0.1 / 10 mA)
      - Bandgap start-up
    * - ss, -40 C, VIN 1.6 V
-     - 1.2072 / 1.2011 V
+     - 1.2073 / 1.2011 V
      - 72.1 and 71.9 deg, 12.0 and 12.2 dB
-     - 126.4 / 172.6 us, presets cleared
+     - stopped with timestep too small at 71 us / at 146 us
      - 90.3 us
    * - ss, -40 C, VIN 3.6 V
-     - 1.2073 / 1.2016 V
+     - 1.2074 / 1.2017 V
      - 69.2 and 69.4 deg, 12.5 and 12.5 dB
-     - 93.6 us / stopped with timestep too small at 101 us
+     - 93.6 us, presets cleared / stopped with timestep too small at 101 us
      - 63.9 us
    * - ff, 85 C, VIN 1.6 V
      - 1.1992 / 1.1896 V
      - 79.5 and 81.1 deg, 10.9 and 10.5 dB
-     - 115.0 us / stopped with timestep too small at 117 us
+     - 116.8 / 164.7 us, presets cleared
      - 74.2 us
    * - ss MOS, passives bcs, -40 C, VIN 1.6 V
-     - 1.1992 / 1.1932 V
-     - operating point failed / 75.3 deg, 11.6 dB
-     - operating point failed at both loads
+     - 1.1992 / 1.1933 V
+     - 74.7 and 75.3 deg, 11.7 and 11.6 dB
+     - 104.8 / 138.5 us, presets cleared
      - 66.7 us
    * - ff MOS, passives wcs, 85 C, VIN 3.6 V
      - 1.2120 / 1.2028 V
      - 76.2 and 76.5 deg, 11.2 and 10.9 dB
-     - stopped with timestep too small at 80 us / 156.4 us
+     - 104.9 us, presets cleared / stopped with timestep too small at 109 us
      - 59.3 us
 
-VOUT, the loop and the bandgap start-up hold at every crossing where the
-solver finishes. The failures are the solver failures of notes 4.5 and 4.6,
-now with the schematic core too: the start-up transient stops in the npn
-array, and the operating point fails with ss MOS against bcs passives. The
-case stays listed as crossings in the pending list.
+VOUT, the loop and the bandgap start-up hold at every crossing, and the
+start-up of the whole circuit wherever the solver finishes. The failures
+are the transient stalls of notes 4.6 and 4.13, with the schematic core
+too: four of the ten start-up runs stop in the npn array. The operating
+points with ss MOS against bcs passives, which had failed when the
+crossings were first run, now converge. The case stays listed as crossings
+in the pending list.

@@ -99,9 +99,10 @@ will.
      - risks bg_startup_off and VOUT at slow_cold
      - Release on a current ratio, a PG leg against a sink.
      - bg_startup_off, and own rows bg_startup_mismatch and
-       bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). Two
-       samples take more than 100 us, at most 108.5 us, in the .ci/run of
-       8bccfd2 (pending, two attempts in design notes 1.17).
+       bg_startup_off_mismatch (30 samples at slow_cold, VIN 1.6 V). From
+       all nodes at 0, three samples take more than 100 us, at most
+       109.8 us, in the .ci/run of 0ca8d3c (pending, two attempts in design
+       notes 1.17).
    * - R10
      - The CPU time of the 1,080-run mismatch row rested on an unmeasured
        estimate, and an idle-current transient from zero needs milliseconds
@@ -110,7 +111,8 @@ will.
      - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
        the drift of VOUT printed, and faults aimed at short benches.
      - README (run time per bench and per run, listed as run_time), iq
-       bench (vout_drift): 47.2 uA at typical in the .ci/run of 8bccfd2.
+       bench (vout_drift): 47.2 uA at typical in the .ci/runs of 8bccfd2 and
+       0ca8d3c.
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.
@@ -152,7 +154,8 @@ The start-up cases were run on the bandgap alone.
      - No state memory in bg_startup. The release is held only by the live
        core current, so injection resumes whenever the core collapses.
      - own row supply_recovery (supply bench, dips to 0.6, 0.3 and 0.9 V),
-       108.8 to 120.1 us at VIN 1.6 V, no value at 3.6 V yet (pending).
+       109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V, from all
+       nodes at 0; no value at VIN 3.6 V and at typical yet (pending).
    * - S3
      - A start-up bench that times VREF or VOUT against its own final value
        passes when the circuit settles in a wrong state.
@@ -164,15 +167,16 @@ The start-up cases were run on the bandgap alone.
      - startup and bgstart measurements and their tests. A bandgap start-up
        that ends outside the VREF window now gives no settling time and
        started = 0, which the own row bg_started counts (the planted fault
-       startup_cut, caught in the .ci/run of 8bccfd2 once the bench's
-       operating point started from the bandgap hints).
+       startup_cut, caught in the .ci/runs of 8bccfd2 and 0ca8d3c once
+       the bench's operating point started from the bandgap hints).
    * - S4
      - An unselected IBT leg charges its closed gate towards VIN, forward
        biases the switch PMOS, whose well is at VLS, and leaks into VLS and
        ATEST. A switched-off IPARK leg does the same.
      - risks test_read and VREF in test mode
      - IBT is shunted to VSS by an NMOS driven by SELB3 while its path is
-       closed, and IPARK always flows into its copy of R3.
+       closed, and IPARK always flows into its copy of R3. The switch wells
+       now sit on VIN, and two NMOS diodes hold IBT before VLS rises.
      - tm_mux netlist. The testmode comparison of VREF before and after a
        path opens is not built yet (test_read is pending).
 
@@ -219,10 +223,9 @@ or run that covers each case. Rows that are still missed stand in
        leaves it out, a dropout sweep that ends at 1.3 V, and a 0.1 pS
        shunt on every node in the vout bench.
      - vout_corners, psr, phase_margin and dropout give a value at every
-       corner (signoff sim of loop and dropout after the change). Of the
-       vout_mismatch runs rerun with the shunt, 1 of 600 still fails its
-       operating point, at once and without a time-out (op_convergence,
-       run_time).
+       corner. In the .ci/run of commit 0ca8d3c 6 of the 1,080 vout_mismatch
+       runs, all at VIN 3.6 V, still fail their operating point, at once and
+       without a time-out (op_convergence, run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.
@@ -235,10 +238,14 @@ or run that covers each case. Rows that are still missed stand in
      - The mux PMOS wells sat on a sagging VLS and tied VREF, TAP and IPARK
        to it.
      - risks every VOUT row
-     - VLS stays at or above VREF once the bandgap runs.
-     - not shown yet. A comparison with a copy of the bandgap without the
-       test domain took in the settling after each return and was taken out
-       of the supply bench to save CI time (mux_wells).
+     - The wells sit on VIN, which is above every terminal whenever the
+       regulator is powered, and two NMOS diodes hold IBT while its shunt
+       is off (design notes 3.9).
+     - own row supply_well_forward (supply bench): the largest forward bias
+       of a well under VREF, the tap, IPARK, IBT or ATEST through the ramp
+       and the dips. VREF, IPARK and ATEST stay below the wells; the tap
+       stands up to 0.28 V above VIN in the dip to 0.3 V, held by the output
+       capacitor (pending).
    * - C5
      - On a fast supply edge the injector sank 30 to 90 uA, so VREF peaked
        at 1.00 V at 1.6 V, 1.57 V at 3.3 V and 2.48 V after a 1 ms dip.
@@ -246,15 +253,15 @@ or run that covers each case. Rows that are still missed stand in
      - An injector limited to a few hundred nA by a 24-unit source string,
        with NA slowed by 10 pF so the amplifier pushes against the start-up.
      - own rows supply_vout_peak, supply_vref_peak and supply_recovery
-       (supply bench): 1.197 to 1.208 V, 0.603 to 0.617 V and 108.8 to
-       120.1 us at VIN 1.6 V at the three corners. The runs at VIN 3.6 V stop
+       (supply bench), from all nodes at 0 since design notes 4.12. VREF
+       peaks at 0.6501 V at fast_hot, VIN 1.6 V; most runs at VIN 3.6 V stop
        in the npn units of the drawn core (pending).
    * - C6
      - The fast_hot start-up stopped at 41 us on the slow CLR edge.
      - blocks startup at fast_hot
      - A detector with a defined pull-up and regenerative hysteresis.
-     - startup row: 118.5 us at fast_hot and 129.8 us at slow_cold. The run
-       at typical stops in the npn units of the drawn core (pending).
+     - startup row and the own preset rows, from all nodes at 0, at every
+       corner (design notes 4.12 and 4.13).
    * - C7
      - The bg_startup kick devices saw the whole VIN across their gates.
      - risks the 3.6 V supply range

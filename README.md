@@ -44,12 +44,12 @@ tied to VSS in the top cell, so no test path can open.
 ## 2. Results by corner
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit 8bccfd2, whose `signoff run signoff/klareg.toml` simulated bg_core
+commit 0ca8d3c, whose `signoff run signoff/klareg.toml` simulated bg_core
 from its drawn layout and every other block from its schematic with
 estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
-stands in `signoff/pending`. The `.ci/run` of commit 17f3f95, which added
-`make split` and changed no netlist and no bench deck, wrote the same
-`spec/values.csv` with the same verdict.
+stands in `signoff/pending`. Every start-up transient begins from all nodes
+at 0 V (design notes 4.12); the runs before commit aa4fc97 began from the
+operating-point hints.
 
 The first table gives the rows whose every run gave a figure: the worst
 figure at each corner, and the least margin to the limit over the corners.
@@ -62,44 +62,48 @@ dash marks a corner where the row does not run.
 | vout_corners | 1.164 to 1.236 V | 1.204 | 1.207 | 1.19 | 0.0256 |
 | dropout | at most 0.3 V | - | 0.2028 | - | 0.0972 |
 | phase_margin | at least 50 deg | 74.05 | 71.99 | 78.15 | 22 |
-| psr | at least 40 dB | 47.88 | 46.37 | 49.49 | 6.37 |
-| undershoot | at most 0.04 V | 0.006496 | 0.005895 | 0.007126 | 0.0329 |
+| psr | at least 40 dB | 47.9 | 46.39 | 49.5 | 6.39 |
+| undershoot | at most 0.04 V | 0.006495 | 0.005894 | 0.007126 | 0.0329 |
+| startup | at most 200 us | 125 | 131.1 | 119.7 | 68.9 |
 | iq | at most 60 uA | 47.22 | - | - | 12.8 |
 | noise (stretch) | at most 60 uV | 204.5 | 193.3 | 210.5 | -150 |
 | bg_phase_margin | at least 50 deg | 64.48 | 66 | 62.04 | 12 |
-| bg_startup | at most 100 us | 74.58 | 86.79 | 72.17 | 13.2 |
+| bg_startup | at most 100 us | 78.43 | 90.87 | 74.89 | 9.13 |
 | bg_startup_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
 | loop_gain_margin | at least 10 dB | 11.57 | 11.97 | 11.15 | 1.15 |
 | bg_started | at least 1 count | 1 | 1 | 1 | 0 |
-| bg_startup_mismatch | at most 100 us | - | 108.5 | - | -8.45 |
+| bg_startup_mismatch | at most 100 us | - | 109.8 | - | -9.79 |
 | bg_startup_off_mismatch | at most 0.1 uA | - | 1.007e-10 | - | 0.1 |
+| startup_preset_closed | at most 0 count | 0 | 0 | 0 | 0 |
+| startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
 
-The second table gives the rows where some runs gave no figure.
+The second table gives the rows where some runs gave no figure. All of
+them are own rows of the project except vout_mismatch.
 
 | Row | Limit | Figures where measured | Runs without a figure |
 |-----|-------|------------------------|-----------------------|
-| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,073 runs; 3 runs in the high state at slow_cold, -40 C, VIN 3.6 V (3.600, 3.560 and 3.560 V) | 4 of 1,080, operating point (3 at fast_hot, 27 C, VIN 3.6 V; 1 at slow_cold, -40 C, VIN 3.6 V) |
-| startup | at most 200 us | 118.5 us at fast_hot, 129.8 us at slow_cold | typical, transient stopped at 104.6 us |
-| startup_preset_closed (own) | 0 paths | 0 at slow_cold and fast_hot | typical, as above |
-| startup_preset_settled (own) | 1 | 1 at slow_cold and fast_hot | typical, as above |
-| supply_vout_peak (own) | at most 1.32 V | 1.197 to 1.208 V in the 4 runs at VIN 1.6 V that finished | 8 of 12, transient stopped |
-| supply_vref_peak (own) | at most 0.65 V | 0.603 to 0.617 V in the same 4 runs | as above |
-| supply_recovery (own) | at most 200 us | 108.8 to 120.1 us at VIN 1.6 V | 3 of 6, transient stopped at VIN 3.6 V |
-| device_gate, device_vce, device_reverse_vbe (own) | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped (fast_hot at 67.6 us, slow_cold at 1.30 ms) |
+| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,068 runs; 6 runs in the high state, all at VIN 3.6 V (3.556 to 3.600 V) | 6 of 1,080, operating point, all at VIN 3.6 V |
+| supply_vout_peak | at most 1.32 V | 1.197 to 1.210 V in the 5 runs that finished, all at VIN 1.6 V | 7 of 12: 6 transients stopped, 1 operating point failed |
+| supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V) | as above |
+| supply_recovery | at most 200 us | 109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V | 4 of 6 |
+| supply_well_forward | at most 0 V | 0.266 to 0.279 V in the same 5 runs, from the tap in the dip to 0.3 V | as for supply_vout_peak |
+| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped at 1.301 ms |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
 corner, supply, load and temperature. The runs without a figure fail on the
-solver: a few mismatch samples end with a singular matrix, and the
-whole-circuit transients stop with "timestep too small" in the npn13G2
-units, on the return of the supply from a dip and in the start-up at
-typical, with the schematic core as well as the drawn one (design notes
-4.6, 4.9 and 4.11). The bandgap's high state is a DC solution again in a
-few samples at slow_cold, -40 C, VIN 3.6 V (design notes 4.8). Two of the
-30 mismatch samples of the bandgap start-up settle after more than 100 us
-(design notes 1.17). The noise row is a stretch goal, printed and gating
-nothing. The bandgap dominates the noise, and the VREF low-pass that would
-meet it is not built.
+solver or settle in a wrong DC state: a few mismatch samples at VIN 3.6 V
+end with a singular matrix or in the bandgap's high state (design notes 4.8,
+4.11 and 1.19), and the whole-circuit transients stop with "timestep too
+small" in the npn13G2 units, mostly on the return of the supply from the
+1 ms dip at VIN 3.6 V, with the schematic core as well as the drawn one
+(design notes 4.6 and 4.13). The start-up overshoot of VREF at fast_hot,
+VIN 1.6 V is 0.1 mV over its limit (design notes 1.18), and the tap stands
+0.27 to 0.28 V above the test-mux wells in the dip to 0.3 V (design notes
+3.9). Three of the 30 mismatch samples of the bandgap start-up settle after
+more than 100 us (design notes 1.17). The noise row is a stretch goal,
+printed and gating nothing. The bandgap dominates the noise, and the VREF
+low-pass that would meet it is not built.
 
 The drawn core signs off on its own in `signoff run signoff/bg_core.toml`
 (SIGNOFF PASS in the same clean clone): the kit's DRC deck finds nothing,
@@ -162,28 +166,26 @@ about 1.5 s in ngspice (plain ngspice on the run folder of
 --at temp=-40 --at iload=0.1m --samples 2`, with bg_core extracted and its
 dummy units left out). At the slow corner every run needs dynamic gmin
 stepping and takes 15 to 60 s, against the plan's 2 s a run. The table
-below gives the wall time of each bench in the `.ci/run` of commit 8bccfd2
+below gives the wall time of each bench in the `.ci/run` of commit 0ca8d3c
 in a clean clone on eight cores, from the first deck written to the last
 log closed, with the benches sharing the cores.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| supply | 12 | 17 min |
-| vout | 1,094 | 16 min |
-| bgstart (with 30 mismatch runs) | 36 | 9 min |
-| startup | 3 | 6 min |
-| iq | 1 | 6 min |
-| devices | 2 | 6 min |
-| step | 3 | 3 min |
-| dropout, loop, noise, psr, bgloop | 20 | 1.5 min or less each |
-| planted fault startup_cut (bgstart at every corner) | 6 | 1.5 min |
+| vout | 1,094 | 12.6 min |
+| supply | 12 | 9.8 min |
+| bgstart (with 30 mismatch runs) | 36 | 9.5 min |
+| iq | 1 | 7.4 min |
+| devices | 2 | 4.0 min |
+| step | 3 | 2.3 min |
+| startup | 3 | 1.9 min |
+| dropout, loop, noise, psr, bgloop | 20 | 1.2 min or less each |
+| planted fault startup_cut (bgstart at every corner) | 6 | 1.6 min |
 
-The spec check of klareg.toml took 43 minutes (2,598 s), and the whole of
-`.ci/run` 46 minutes 18 seconds, against the 45 minutes aimed at. The same
-benches took 40 minutes (2,411 s) of spec check and 43 minutes 4 seconds of
-`.ci/run` in the clean-clone run of commit 17f3f95 on the same machine. Runs that
-stop with "timestep too small" end early, so the supply and devices benches
-will take longer once they run through.
+The spec check of klareg.toml took 33 minutes (1,958 s), and the whole of
+`.ci/run` 35 minutes 27 seconds, within the 45 minutes aimed at. Seven
+supply runs and both devices runs stop early with "timestep too small", so
+those benches will take longer once they run through.
 
 A run whose operating point fails stops within seconds to minutes, by
 count, because the transient fallback of ngspice is switched off in every
