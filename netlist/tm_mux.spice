@@ -8,11 +8,11 @@
 * Transmission gates
 * ------------------------------------------------------------------------------
 * Every PMOS bulk is on VIN, not VLS: VLS rises only once the bandgap runs
-* and falls to 0 V in a dip, and a bulk on VLS was forward-biased by up to
-* 0.8 V from IBT in the start-up and by 0.65 V from TAP in the dips. VIN is
-* above every terminal whenever the regulator is powered. The PMOS halves
-* pass little near 0.6 V anyway; the NMOS halves carry the reads. Minimum
-* length and 2 um keep the closed leakage in the picoamp range at 85 C.
+* and falls to 0 V in a dip, and bulks on VLS were forward-biased by up to
+* 0.65 V in the supply bench (design notes 3.9). VIN is above every
+* terminal whenever the regulator is powered. The PMOS halves pass little
+* near 0.6 V anyway; the NMOS halves carry the reads. Minimum length and
+* 2 um keep the closed leakage in the picoamp range at 85 C.
 
 * path 0, park
 xmn_tg0    IPARK   SEL0    ATEST   VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
