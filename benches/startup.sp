@@ -42,13 +42,7 @@ rtrst trst_n 0 1k
 .ic v(xdut.xcore.sel2)={preset*3.0} v(xdut.xcore.selb2)=0
 .ic v(xdut.xcore.sel3)={preset*3.0} v(xdut.xcore.selb3)=0
 
-* Device convergence in the npn13G2 units: each unit carries about 10 nA,
-* and with the kit's default abstol of 1 pA the convergence test of each unit
-* held the current through its 52 Ohm internal collector resistance (rci of
-* the Nx=1 card) to 0.05 nV, so a step cut in the array, as on the VDDC
-* detector's edge, ended in 'timestep too small'. 1 nA is 50 nV across rci;
-* the node voltages are still held to reltol and vntol.
-.option abstol=1e-9
+.include npn_tolerance.inc
 
 .control
 * operating point without the transient fallback

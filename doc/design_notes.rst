@@ -197,22 +197,25 @@ yet. The string stays at 24 units and bg_startup_mismatch stays open.
 ---------------------------------------------
 
 From all nodes at 0 (note 4.12) VREF peaked at 0.6501 V at 67.8 us in the
-first start of the supply bench at fast_hot, VIN 1.6 V, 0.1 mV over the
-0.65 V of the supply row. The VREF-gated sink on the sense node, 1 um wide,
-was meant only for a core saturated above 1 V. Its threshold falls with
-temperature, so a wider one ends the injection as VREF passes 0.6 V at
-85 C while it stays off near 0.6 V at -40 C. In scratch runs of that
-supply run the peak was 0.641, 0.629 and 0.618 V with 2, 4 and 8 um, the
-settling time unchanged at 74.8 us. No wider sink was kept. With 8 um the
-operating point of the bg_vref bench of the drawn core (whose Magic netlist
-keeps the npn self-heating) ran in gmin stepping for over 25 minutes at
-slow_cold in a clean-clone CI run, which was stopped, and in plain ngspice
-it failed within 17 s without the release of note 1.19 and converged with
-the sink at 1 um. With the release in place, the bgloop operating point at
-slow_cold failed with 8 um, and with 4 um and hints the bgstart one at
-slow_cold, VIN 1.6 V failed (signoff sim of scratch copies). A 4 um sink
-without the release was not run. The sink stays at 1 um and the peak is
-listed with the supply row.
+first start of the supply bench at fast_hot, VIN 1.6 V, 0.1 mV over the 0.65
+V of the supply row. The runs at VIN 3.6 V stop later, but the data they
+wrote up to the stop show first-start peaks of 0.660 V at fast_hot, 0.676 V
+at slow_cold with 1 mA and 0.636 V at typical (.ci/run of commit 7e49fff, on
+the netlists of 0ca8d3c), the injector current growing with VIN as in note
+1.17. The VREF-gated sink on the sense node, 1 um wide, was meant only for a
+core saturated above 1 V. Its threshold falls with temperature, so a wider
+one ends the injection as VREF passes 0.6 V at 85 C while it stays off near
+0.6 V at -40 C. In scratch runs of that supply run the peak was 0.641, 0.629
+and 0.618 V with 2, 4 and 8 um, the settling time unchanged at 74.8 us. No
+wider sink was kept. With 8 um the operating point of the bg_vref bench of
+the drawn core (whose Magic netlist keeps the npn self-heating) ran in gmin
+stepping for over 25 minutes at slow_cold in a clean-clone CI run, which was
+stopped, and in plain ngspice it failed within 17 s without the release of
+note 1.19 and converged with the sink at 1 um. With the release in place,
+the bgloop operating point at slow_cold failed with 8 um, and with 4 um and
+hints the bgstart one at slow_cold, VIN 1.6 V failed (signoff sim of scratch
+copies). A 4 um sink without the release was not run. The sink stays at 1 um
+and the peak is listed with the supply row.
 
 1.19 A release of the high state on VREF
 ----------------------------------------
@@ -375,22 +378,26 @@ regenerates, and its longest device is 10 um.
 -------------------------------------
 
 The supply bench now prints the largest amount by which a terminal of a
-test-mux transmission gate stands above its PMOS well. With the wells on
-VLS it read 0.50 and 0.65 V in the two runs at VIN 1.6 V that finished
-(scratch runs of the bench before note 4.12):
-VLS rises only once the bandgap runs and falls to 0 V in each dip, while
-IBT floated up to 0.83 V before VLS rose (its shunt is gated from VLS) and
-the tap stayed near half the held VOUT in the dips. The wells now sit on
-VIN, and two NMOS diodes hold IBT at 1.2 to 1.9 V for 1 to 6 uA while the
-shunt is off, which keeps 3.6 V off the gates of the shunt and of the NMOS
-half; at the 0.5 V of a read they draw 7 fA to 0.56 nA (scratch DC sweeps at
-ss, -40 C and ff, 85 C). In the supply bench from all nodes at 0 VREF,
-IPARK and ATEST then stayed below the wells throughout and IBT within
-2 mV of them, but the tap stood 0.27 to 0.28 V above VIN in the dip to
-0.3 V at VIN 1.6 V, because the 1 uF output capacitor holds VOUT and the
-divider holds the tap at half of it while VIN falls (signoff sim of a
-scratch copy). No on-chip rail stays above the tap there. The row
-supply_well_forward keeps the bound of 0 V and stays listed.
+test-mux transmission gate stands above its PMOS well. With the wells on VLS
+it read 0.50 and 0.65 V in the two runs at VIN 1.6 V that finished (scratch
+runs of the bench before note 4.12): VLS rises only once the bandgap runs
+and falls to 0 V in each dip, while IBT floated up to 0.83 V before VLS rose
+(its shunt is gated from VLS) and the tap stayed near half the held VOUT in
+the dips. The wells now sit on VIN, and two NMOS diodes hold IBT at 1.2 to
+1.9 V for 1 to 6 uA while the shunt is off, which keeps 3.6 V off the gates
+of the shunt and of the NMOS half; at the 0.5 V of a read they draw 7 fA to
+0.56 nA (scratch DC sweeps at ss, -40 C and ff, 85 C). In the supply bench
+from all nodes at 0 VREF, IPARK and ATEST then stayed below the wells
+throughout and IBT within 2 mV of them, but the tap stood 0.27 to 0.28 V
+above VIN in the dip to 0.3 V at VIN 1.6 V, because the 1 uF output
+capacitor holds VOUT and the divider holds the tap at half of it while VIN
+falls (signoff sim of a scratch copy). No on-chip rail stays above the tap
+there. In the .ci/run of commit 7e49fff IBT peaked at 1.08 to 1.60 V in the
+11 supply runs that wrote data, the highest at slow_cold, VIN 3.6 V, well
+inside the gate rating, and the runs at VIN 3.6 V read a forward bias of
+0.001 V or less up to their stops, except fast_hot with no load, which
+reached the dip to 0.3 V and read 0.279 V. The row supply_well_forward keeps
+the bound of 0 V and stays listed.
 
 4. Whole circuit
 ================

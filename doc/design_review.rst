@@ -177,8 +177,10 @@ The start-up cases were run on the bandgap alone.
      - IBT is shunted to VSS by an NMOS driven by SELB3 while its path is
        closed, and IPARK always flows into its copy of R3. The switch wells
        now sit on VIN, and two NMOS diodes hold IBT before VLS rises.
-     - tm_mux netlist. The testmode comparison of VREF before and after a
-       path opens is not built yet (test_read is pending).
+     - tm_mux netlist and the own row supply_well_forward (supply bench,
+       pending for the tap in the dip to 0.3 V). The testmode comparison of
+       VREF before and after a path opens is not built yet (test_read is
+       pending).
 
 3. Findings of the review of the first cut
 ==========================================
@@ -254,8 +256,10 @@ or run that covers each case. Rows that are still missed stand in
        with NA slowed by 10 pF so the amplifier pushes against the start-up.
      - own rows supply_vout_peak, supply_vref_peak and supply_recovery
        (supply bench), from all nodes at 0 since design notes 4.12. VREF
-       peaks at 0.6501 V at fast_hot, VIN 1.6 V; most runs at VIN 3.6 V stop
-       in the npn units of the drawn core (pending).
+       peaks at 0.6501 V at fast_hot, VIN 1.6 V, and, read from the data up
+       to their stops, at 0.660 and 0.676 V in the first start at fast_hot
+       and slow_cold, VIN 3.6 V; most runs at VIN 3.6 V stop in the npn
+       units of the drawn core (pending). Not mended from all nodes at 0.
    * - C6
      - The fast_hot start-up stopped at 41 us on the slow CLR edge.
      - blocks startup at fast_hot
@@ -266,7 +270,10 @@ or run that covers each case. Rows that are still missed stand in
      - The bg_startup kick devices saw the whole VIN across their gates.
      - risks the 3.6 V supply range
      - Kick gates on NB, so a running core leaves VIN - NB across them.
-     - own row device_gate (devices bench), no value yet (pending).
+     - own row device_gate (devices bench), no value yet (pending). Read
+       from the devices bench's data up to its stop at 1.301 ms in the
+       .ci/run of 7e49fff, the first kick device still sees 3.60 V at both
+       corners before the core starts, so the case is not mended.
    * - C8
      - PSR had 0.6 dB of margin, and the loop gain at the bond-wire
        resonance was -9.8 dB at 0.1 mA.

@@ -466,10 +466,10 @@ test forward-bias-empty "no samples fail" -body {
 } -returnCodes error -result "no samples"
 
 # VOUT twice the dip signal, VREF the dip signal with a 0.64 V glitch at
-# 400 us, the well 50 mV under the supply, the tap at half VOUT, IPARK at VREF, IBT
-# and ATEST at 0, and a glitch of 0.5 V above the well at 700 us on the
-# terminal named by glitch; without it VREF stands at most 0.35 V above the
-# well, on the falling supply edges
+# 400 us, the well 50 mV under the supply, the tap at half VOUT, IPARK at
+# VREF, IBT and ATEST at 0, and a glitch of 0.5 V above the well at 700 us on
+# the terminal named by glitch; without it VREF stands at most 0.35 V above
+# the well, on the falling supply edges
 proc supply_files {folder events load {vout_op 1.2} {glitch ibt}} {
     lassign [dipping $events 900e-6] times supplies values
     set text " time vin vout vref well ntap ipark ibt atest\n"

@@ -84,10 +84,10 @@ them are own rows of the project except vout_mismatch.
 |-----|-------|------------------------|-----------------------|
 | vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,068 runs; 6 runs in the high state, all at VIN 3.6 V (3.556 to 3.600 V) | 6 of 1,080, operating point, all at VIN 3.6 V |
 | supply_vout_peak | at most 1.32 V | 1.197 to 1.210 V in the 5 runs that finished, all at VIN 1.6 V | 7 of 12: 6 transients stopped, 1 operating point failed |
-| supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V) | as above |
+| supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V); 0.660 and 0.676 V before the stop at fast_hot and slow_cold, VIN 3.6 V | as above |
 | supply_recovery | at most 200 us | 109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V | 4 of 6 |
 | supply_well_forward | at most 0 V | 0.266 to 0.279 V in the same 5 runs, from the tap in the dip to 0.3 V | as for supply_vout_peak |
-| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none | both runs, transient stopped at 1.301 ms |
+| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop 3.60 V on the first kick device, 1.03 V and 0.004 V | both runs, transient stopped at 1.301 ms |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
@@ -97,8 +97,10 @@ end with a singular matrix or in the bandgap's high state (design notes 4.8,
 4.11 and 1.19), and the whole-circuit transients stop with "timestep too
 small" in the npn13G2 units, mostly on the return of the supply from the
 1 ms dip at VIN 3.6 V, with the schematic core as well as the drawn one
-(design notes 4.6 and 4.13). The start-up overshoot of VREF at fast_hot,
-VIN 1.6 V is 0.1 mV over its limit (design notes 1.18), and the tap stands
+(design notes 4.6 and 4.13). The start-up overshoot of VREF is over its
+limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6 V before those runs
+stop (design notes 1.18), the first kick device of the start-up sees the
+whole VIN across its gate before the core starts, and the tap stands
 0.27 to 0.28 V above the test-mux wells in the dip to 0.3 V (design notes
 3.9). Three of the 30 mismatch samples of the bandgap start-up settle after
 more than 100 us (design notes 1.17). The noise row is a stretch goal,
