@@ -147,6 +147,7 @@ With their gates on NB, the kick devices see VIN - NB once the core runs,
 about 2.8 V at 3.6 V. Before the core starts NB is at 0 V, so during a ramp
 to 3.6 V the first kick device sees up to 3.6 V of VGS and the mirror legs
 see about the same between gate and drain. The devices bench measures it.
+A bias of their own was tried and not kept (note 1.20).
 
 1.16 A start-up fault that gave no figure
 -----------------------------------------
@@ -235,6 +236,86 @@ slow_cold, also with hints on the release's nodes, on the loop's nodes and
 on the kick stack, and the bgstart operating point at slow_cold, VIN 1.6 V
 failed until its nodes were hinted (signoff sim and plain ngspice on
 scratch copies). The item high_state stays open.
+
+1.20 Kick gates on a bias that follows VIN
+-----------------------------------------
+
+The devices bench read 3.60 V across the gate of the first kick device at
+fast_hot and slow_cold (.ci/run of 7e49fff): with the gates on NB, which is
+at 0 V until the core runs, the stack sees the whole VIN during a ramp to
+3.6 V. The gates were moved to KG, held by two 1u/1u PMOS diodes from VIN
+over a 0.15u/100u NMOS whose gate hangs one diode below VIN. Scratch DC
+sweeps of the bias alone at ss, -40 C; tt, 27 C and ff, 85 C put KG at 0.04,
+0.23 and 0.44 V at VIN 1.6 V (1.16 to 1.56 V of gate drive left to the kick
+devices, 1.2 to 30 nA in the bias) and at 1.45, 1.68 and 1.91 V at VIN 3.6 V
+(1.69 to 2.15 V across the kick gates, 0.43 to 0.55 uA in the bias). In the
+devices bench at fast_hot, cut to its first 150 us (signoff sim of a scratch
+copy), no kick device stood among the devices above 2.9 V, and the NMOS saw
+at most 2.91 V.
+
+It was not kept. In a sign-off run of a scratch copy with KG and the shunt
+of note 4.14, bg_startup at slow_cold, VIN 1.6 V took 103.4 us (90.9 us
+before), 18 of the 30 mismatch samples took over 100 us, the iq transient
+stopped at 7.9 us, and the bgstart operating point of the planted start-up
+fault failed at slow_cold, VIN 3.6 V, so the fault was not caught. The kick
+gates couple KG to VIN, so KG followed the 10 us ramp up, and at -40 C the
+NMOS discharges it with about 1 nA. A 1 pF cmim from KG to VSS, kick-node
+hints refitted from operating points with KG, and hints on KG and its diode
+node brought the bandgap start at slow_cold back to 92.3 us and let the
+fault be caught at all six points (signoff sim of scratch copies), but in
+the sign-off run of that copy the loop bench's operating point at
+slow_cold, 0.1 mA ran in dynamic gmin stepping for over 25 minutes and was
+stopped, 9 of the 12 supply runs stopped with 'timestep too small', and 6
+of the 30 mismatch samples of bgstart took over 100 us (77.7 to 105.4 us).
+Both runs gave a worst PSR of 54.2 dB against 46.4 dB with the gates on NB;
+the cause was not traced. bg_startup keeps its form of 4f31c45, and review
+case C7 is not mended.
+
+1.21 Slow supply ramp
+---------------------
+
+Second-review case S1 asks whether the start-up, released by a current
+ratio, lets go before the core can carry itself on a slow ramp. The bgdip
+bench that ramped the supply in 1 ms is gone (note 1.6), so the bgramp bench
+now ramps VIN from 0 to 1.6 or 3.6 V in 1 ms from all nodes at 0, with the
+bandgap alone and its loads, for 1.2 ms. It prints whether VREF ends in its
+window, VREF's peak and the start-up branch's final current, each an own row
+at every corner. In signoff sim of a scratch copy VREF ended in its window
+in all six runs, peaked at 0.5976 to 0.6209 V (the highest at slow_cold,
+VIN 3.6 V), and the branch ended at 0.0002 uA or less. bgstart now prints
+its VREF peak too: after the 10 us ramp it reaches 0.6207 to 0.6726 V in
+the bandgap alone, over 0.65 V at fast_hot (0.6508 and 0.6608 V at VIN 1.6
+and 3.6 V) and at slow_cold, VIN 3.6 V (0.6726 V), as in the supply bench
+(note 1.18). The bgramp runs took 2.0 to 2.4 minutes each with a 100 ns
+step limit. With bgstart's 20 ns the run at slow_cold, VIN 1.6 V gave the
+same figures (settled at 858 us, VREF peak 0.60269 V, branch current 7e-11
+uA) in 8 minutes (signoff sim of scratch copies).
+
+1.22 Gate voltage of the core and amplifier before the core starts
+------------------------------------------------------------------
+
+Past the kick stack, the devices bench's data up to the stop (.ci/run of
+7e49fff) show 3.447 V (fast_hot) and 3.434 V (slow_cold) between the drain
+(nmir, near VIN) and the gate (NB, near 0 V) of the bandgap amplifier's
+NMOS pair, over 3.3 V from 9.8 to 31.1 us and from 9.8 to 44.8 us, and
+3.40 and 3.43 V between PG and VREF across the core's VREF mirror legs,
+for 4.4 and 6.7 us from 9.7 us. Both occur in the first ramp to 3.6 V,
+before the core starts: PG follows VIN through the compensation cap and the
+core's drains stay at 0 V, so any device with its gate on one and its drain
+on the other sees VIN less a few hundred mV. With the kick gates on KG
+(note 1.20) the pair read 3.449 V and the legs 3.412 V at fast_hot, and a
+kick capacitor of four times the area (20u by 20u) on that circuit cut the
+time over 3.3 V of the pair from 33.3 to 27.1 us and of the legs from 7.9
+to 1.5 us, with peaks of 3.448 and 3.327 V (signoff sim of scratch copies
+cut to their first 150 us), so a faster kick alone does not mend it. The
+start is slow at VIN 3.6 V because the injector, held to a few hundred nA
+by its source string, must move PG and 24 pF by about 1 V (note 1.17). Two
+ways out remain and neither fits this design yet: a start inside the ramp,
+which needs an injector that can't hold PG below its working level (review
+case C5), or cascodes on the core mirror legs and the amplifier pair, which
+cost headroom at VIN 1.6 V and change the drawn core. device_gate stays on
+the pending list with three attempts: the kick gates on NB (note 1.15), on
+KG (note 1.20), and the larger kick capacitor.
 
 2. Regulator path
 =================
@@ -666,6 +747,24 @@ of runs, and the gmin is a leakage of 0.1 nS on every junction, set only to
 satisfy the solver. The other supply runs and both devices runs still stop,
 mostly on the return from the 1 ms dip at VIN 3.6 V (1.301 ms), and in one
 run in the first start at slow_cold, VIN 3.6 V (83.5 us).
+
+4.14 A node shunt in the whole-circuit transients
+-------------------------------------------------
+
+The shunt of note 4.11 (0.1 pS from every node to VSS) was tried in the
+startup, supply, devices and iq benches, together with the kick gates of
+note 1.20. Before the core starts at VIN 3.6 V its nodes sit within 20 mV
+of VSS, with femtoamperes in the npn units (a run with every node saved of
+the devices bench at slow_cold, which stopped there at 7.94 us), and the
+transients stopped in that state or on the first start. In the first
+sign-off run of that scratch copy 11 of the 12 supply runs finished (5 of
+12 in the .ci/run of 0ca8d3c), and the startup bench at slow_cold, which
+had stopped at 84 us with the new kick gates alone, settled; the devices
+run at slow_cold still stopped at 7.4 us. In the second run, with the
+changes of note 1.20, only 3 of the 12 supply runs finished. Which change
+moved which stop was not separated, and the shunt went with the kick
+gates. It would also hold a node left to leakage near VSS in the
+transients.
 
 5. Layout
 =========

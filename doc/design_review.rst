@@ -145,8 +145,9 @@ The start-up cases were run on the bandgap alone.
      - risks bg_startup
      - The release threshold is set above the region where the bipolars are
        off at -40 C, by a current ratio.
-     - bg_startup at every corner. The own row bg_slow_ramp went with the
-       bgdip bench, and no bench ramps the supply in 1 ms now.
+     - own rows bg_slow_ramp, bg_slow_ramp_peak and bg_slow_ramp_off
+       (bgramp bench: VIN from 0 to 1.6 and 3.6 V in 1 ms, bandgap alone,
+       every corner, design notes 1.21).
    * - S2
      - A release held by a latch keeps its state while VIN dips and the core
        collapses, so the bandgap stays at zero current when VIN returns.
@@ -259,7 +260,10 @@ or run that covers each case. Rows that are still missed stand in
        peaks at 0.6501 V at fast_hot, VIN 1.6 V, and, read from the data up
        to their stops, at 0.660 and 0.676 V in the first start at fast_hot
        and slow_cold, VIN 3.6 V; most runs at VIN 3.6 V stop in the npn
-       units of the drawn core (pending). Not mended from all nodes at 0.
+       units of the drawn core (pending). The bgstart bench prints VREF's
+       peak in the bandgap alone: 0.6508 to 0.6726 V at fast_hot and at
+       slow_cold, VIN 3.6 V (design notes 1.21). Not mended from all nodes
+       at 0.
    * - C6
      - The fast_hot start-up stopped at 41 us on the slow CLR edge.
      - blocks startup at fast_hot
@@ -269,11 +273,16 @@ or run that covers each case. Rows that are still missed stand in
    * - C7
      - The bg_startup kick devices saw the whole VIN across their gates.
      - risks the 3.6 V supply range
-     - Kick gates on NB, so a running core leaves VIN - NB across them.
+     - Kick gates on NB, so a running core leaves VIN - NB across them. A
+       bias that follows VIN took the kick devices under 2.9 V but slowed
+       the bandgap start and stalled an operating point at slow_cold, so it
+       was not kept (design notes 1.20).
      - own row device_gate (devices bench), no value yet (pending). Read
        from the devices bench's data up to its stop at 1.301 ms in the
        .ci/run of 7e49fff, the first kick device still sees 3.60 V at both
-       corners before the core starts, so the case is not mended.
+       corners before the core starts, and the bandgap amplifier's pair and
+       the VREF mirror legs up to 3.447 V (design notes 1.22), so the case
+       is not mended.
    * - C8
      - PSR had 0.6 dB of margin, and the loop gain at the bond-wire
        resonance was -9.8 dB at 0.1 mA.

@@ -637,7 +637,7 @@ test command-bgstart "start-up figures from files" -body {
     write_file $scratch/bgstart/bgstart.data $text
     write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
-} -match regexp -result {started = 1\nsettle_time = 65\.[0-9]+\nstartup_current = 0\.02}
+} -match regexp -result {started = 1\nsettle_time = 65\.[0-9]+\nvref_peak = 0\.6\nstartup_current = 0\.02}
 
 test command-bgstart-never "a start-up that never reaches the window counts as not started" -body {
     lassign [settling 20e-6 10e-6] times supplies values
@@ -690,6 +690,47 @@ test command-bgstart-wrong-state "an operating point outside the VREF window fai
     write_file $scratch/bgstart_zero/bgstart_op.data " vref_op vref_op\n 0.03 0.03\n"
     catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_zero} message
     string match "*VREF at the operating point is 0.03, outside*" $message
+} -result 1
+
+# A 1 ms ramp to 1.6 V; VREF starts at 500 us and rings once, with its peak at
+# x = 3 pi / 4: 0.6 (1 + exp(-3 pi / 4) / sqrt(2)) = 0.64022 V
+proc slow_ramp {stop} {
+    set text " time vin vref istart\n"
+    foreach t [time_grid $stop 1e-6] {
+        set vin [expr {1.6 * min(1.0, $t / 1e-3)}]
+        set vref 0.0
+        if {$t > 500e-6} {
+            set x [expr {($t - 500e-6) / 20e-6}]
+            set vref [expr {0.6 * (1.0 - exp(-$x) * cos($x))}]
+        }
+        append text " $t $vin $vref [expr {$t > 700e-6 ? 0.02e-6 : 1e-6}]\n"
+    }
+    return $text
+}
+
+test command-bgramp "slow-ramp figures, with the peak of a ringing VREF" -body {
+    file mkdir $scratch/bgramp
+    write_file $scratch/bgramp/bgramp.data [slow_ramp 1.2e-3]
+    write_file $scratch/bgramp/bgramp_op.data " vref_op vref_op\n 0.6 0.6\n"
+    set figures [exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp]
+    regexp {vref_peak = ([0-9.]+)} $figures -> peak
+    list [regexp {started = 1} $figures] [expr {abs($peak - 0.64022) < 2e-4}] \
+        [regexp {startup_current = 0\.02\n?$} $figures]
+} -result {1 1 1}
+
+test command-bgramp-aborted "a slow ramp cut short at 1 ms fails" -body {
+    file mkdir $scratch/bgramp_short
+    write_file $scratch/bgramp_short/bgramp.data [slow_ramp 1e-3]
+    write_file $scratch/bgramp_short/bgramp_op.data " vref_op vref_op\n 0.6 0.6\n"
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp_short} message
+    string match "*the bandgap start-up stops at 1000 us, not 1200 us*" $message
+} -result 1
+
+test command-bgramp-no-point "a slow ramp without its operating point fails" -body {
+    file mkdir $scratch/bgramp_no_point
+    write_file $scratch/bgramp_no_point/bgramp.data [slow_ramp 1.2e-3]
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp_no_point} message
+    string match "*bgramp_op.data*" $message
 } -result 1
 
 file delete -force $scratch

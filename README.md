@@ -76,6 +76,13 @@ dash marks a corner where the row does not run.
 | bg_startup_off_mismatch | at most 0.1 uA | - | 1.007e-10 | - | 0.1 |
 | startup_preset_closed | at most 0 count | 0 | 0 | 0 | 0 |
 | startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
+| bg_slow_ramp | at least 1 count | 1 | 1 | 1 | 0 |
+| bg_slow_ramp_peak | at most 0.65 V | 0.6008 | 0.6209 | 0.5979 | 0.0291 |
+| bg_slow_ramp_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
+
+The three bg_slow_ramp rows (bgramp bench, design notes 1.21) were added
+after that run; their figures come from `signoff sim signoff/klareg.toml
+bgramp` of a scratch copy of the same netlists, with bg_core extracted.
 
 The second table gives the rows where some runs gave no figure. All of
 them are own rows of the project except vout_mismatch.
@@ -99,10 +106,11 @@ small" in the npn13G2 units, mostly on the return of the supply from the
 1 ms dip at VIN 3.6 V, with the schematic core as well as the drawn one
 (design notes 4.6 and 4.13). The start-up overshoot of VREF is over its
 limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6 V before those runs
-stop (design notes 1.18), the first kick device of the start-up sees the
-whole VIN across its gate before the core starts, and the tap stands
-0.27 to 0.28 V above the test-mux wells in the dip to 0.3 V (design notes
-3.9). Three of the 30 mismatch samples of the bandgap start-up settle after
+stop (design notes 1.18). Before the core starts on a ramp to 3.6 V, the
+first kick device of the start-up sees the whole VIN across its gate, and
+the bandgap amplifier's pair and the VREF mirror legs up to 3.45 V between
+gate and drain (design notes 1.20 and 1.22). The tap stands 0.27 to 0.28 V
+above the test-mux wells in the dip to 0.3 V (design notes 3.9). Three of the 30 mismatch samples of the bandgap start-up settle after
 more than 100 us (design notes 1.17). The noise row is a stretch goal,
 printed and gating nothing. The bandgap dominates the noise, and the VREF
 low-pass that would meet it is not built.
