@@ -280,16 +280,17 @@ bench that ramped the supply in 1 ms is gone (note 1.6), so the bgramp bench
 now ramps VIN from 0 to 1.6 or 3.6 V in 1 ms from all nodes at 0, with the
 bandgap alone and its loads, for 1.2 ms. It prints whether VREF ends in its
 window, VREF's peak and the start-up branch's final current, each an own row
-at every corner. In signoff sim of a scratch copy VREF ended in its window
+at every corner. In the .ci/run of commit 1ab5a9a VREF ended in its window
 in all six runs, peaked at 0.5976 to 0.6209 V (the highest at slow_cold,
 VIN 3.6 V), and the branch ended at 0.0002 uA or less. bgstart now prints
-its VREF peak too: after the 10 us ramp it reaches 0.6207 to 0.6726 V in
-the bandgap alone, over 0.65 V at fast_hot (0.6508 and 0.6608 V at VIN 1.6
-and 3.6 V) and at slow_cold, VIN 3.6 V (0.6726 V), as in the supply bench
-(note 1.18). The bgramp runs took 2.0 to 2.4 minutes each with a 100 ns
-step limit. With bgstart's 20 ns the run at slow_cold, VIN 1.6 V gave the
-same figures (settled at 858 us, VREF peak 0.60269 V, branch current 7e-11
-uA) in 8 minutes (signoff sim of scratch copies).
+its VREF peak too: in the same run, after the 10 us ramp, it reaches 0.6207
+to 0.6726 V in the bandgap alone, over 0.65 V at fast_hot (0.6508 and
+0.6608 V at VIN 1.6 and 3.6 V) and at slow_cold, VIN 3.6 V (0.6726 V), as
+in the supply bench (note 1.18). With a 100 ns step limit the six bgramp
+runs took 3.0 minutes of that run's wall time. With bgstart's 20 ns the run
+at slow_cold, VIN 1.6 V gave the same figures as with 100 ns (settled at
+858 us, VREF peak 0.60269 V, branch current 7e-11 uA) in 8 minutes against
+2.4 (signoff sim of scratch copies).
 
 1.22 Gate voltage of the core and amplifier before the core starts
 ------------------------------------------------------------------
@@ -303,11 +304,12 @@ for 4.4 and 6.7 us from 9.7 us. Both occur in the first ramp to 3.6 V,
 before the core starts: PG follows VIN through the compensation cap and the
 core's drains stay at 0 V, so any device with its gate on one and its drain
 on the other sees VIN less a few hundred mV. With the kick gates on KG
-(note 1.20) the pair read 3.449 V and the legs 3.412 V at fast_hot, and a
-kick capacitor of four times the area (20u by 20u) on that circuit cut the
-time over 3.3 V of the pair from 33.3 to 27.1 us and of the legs from 7.9
-to 1.5 us, with peaks of 3.448 and 3.327 V (signoff sim of scratch copies
-cut to their first 150 us), so a faster kick alone does not mend it. The
+(note 1.20) and the shunt of note 4.14 the pair read 3.449 V and the legs
+3.412 V at fast_hot, and a kick capacitor of four times the area (20u by
+20u) on that circuit cut the time over 3.3 V of the pair from 33.3 to
+27.1 us and of the legs from 7.9 to 1.5 us, with peaks of 3.448 and
+3.327 V (signoff sim of scratch copies cut to their first 150 us), so a
+faster kick alone does not mend it. The
 start is slow at VIN 3.6 V because the injector, held to a few hundred nA
 by its source string, must move PG and 24 pF by about 1 V (note 1.17). Two
 ways out remain and neither fits this design yet: a start inside the ramp,

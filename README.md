@@ -44,7 +44,7 @@ tied to VSS in the top cell, so no test path can open.
 ## 2. Results by corner
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit 0ca8d3c, whose `signoff run signoff/klareg.toml` simulated bg_core
+commit 1ab5a9a, whose `signoff run signoff/klareg.toml` simulated bg_core
 from its drawn layout and every other block from its schematic with
 estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`. Every start-up transient begins from all nodes
@@ -74,15 +74,11 @@ dash marks a corner where the row does not run.
 | bg_started | at least 1 count | 1 | 1 | 1 | 0 |
 | bg_startup_mismatch | at most 100 us | - | 109.8 | - | -9.79 |
 | bg_startup_off_mismatch | at most 0.1 uA | - | 1.007e-10 | - | 0.1 |
-| startup_preset_closed | at most 0 count | 0 | 0 | 0 | 0 |
-| startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
 | bg_slow_ramp | at least 1 count | 1 | 1 | 1 | 0 |
 | bg_slow_ramp_peak | at most 0.65 V | 0.6008 | 0.6209 | 0.5979 | 0.0291 |
 | bg_slow_ramp_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
-
-The three bg_slow_ramp rows (bgramp bench, design notes 1.21) were added
-after that run; their figures come from `signoff sim signoff/klareg.toml
-bgramp` of a scratch copy of the same netlists, with bg_core extracted.
+| startup_preset_closed | at most 0 count | 0 | 0 | 0 | 0 |
+| startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
 
 The second table gives the rows where some runs gave no figure. All of
 them are own rows of the project except vout_mismatch.
@@ -176,24 +172,25 @@ about 1.5 s in ngspice (plain ngspice on the run folder of
 --at temp=-40 --at iload=0.1m --samples 2`, with bg_core extracted and its
 dummy units left out). At the slow corner every run needs dynamic gmin
 stepping and takes 15 to 60 s, against the plan's 2 s a run. The table
-below gives the wall time of each bench in the `.ci/run` of commit 0ca8d3c
+below gives the wall time of each bench in the `.ci/run` of commit 1ab5a9a
 in a clean clone on eight cores, from the first deck written to the last
 log closed, with the benches sharing the cores.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| vout | 1,094 | 12.6 min |
-| supply | 12 | 9.8 min |
-| bgstart (with 30 mismatch runs) | 36 | 9.5 min |
-| iq | 1 | 7.4 min |
-| devices | 2 | 4.0 min |
-| step | 3 | 2.3 min |
-| startup | 3 | 1.9 min |
-| dropout, loop, noise, psr, bgloop | 20 | 1.2 min or less each |
-| planted fault startup_cut (bgstart at every corner) | 6 | 1.6 min |
+| vout | 1,094 | 13.9 min |
+| supply | 12 | 9.6 min |
+| bgstart (with 30 mismatch runs) | 36 | 8.1 min |
+| iq | 1 | 6.6 min |
+| devices | 2 | 3.9 min |
+| bgramp | 6 | 3.0 min |
+| step | 3 | 2.6 min |
+| startup | 3 | 2.1 min |
+| dropout, loop, noise, psr, bgloop | 20 | 1.5 min or less each |
+| planted fault startup_cut (bgstart at every corner) | 6 | 1.4 min |
 
-The spec check of klareg.toml took 33 minutes (1,958 s), and the whole of
-`.ci/run` 35 minutes 27 seconds, within the 45 minutes aimed at. Seven
+The spec check of klareg.toml took 34 minutes (2,051 s), and the whole of
+`.ci/run` 37 minutes 13 seconds, within the 45 minutes aimed at. Seven
 supply runs and both devices runs stop early with "timestep too small", so
 those benches will take longer once they run through.
 
