@@ -1,14 +1,25 @@
 klareg bgstart bench: bandgap start-up from all nodes at 0
 * ------------------------------------------------------------------------------
-* bgstart.sp    VIN 0 to vdd in 10 us, bandgap alone, 150 us
+* bgstart.sp    VIN 0 to vdd in ramp (10 us), bandgap alone, ramp + 140 us
 * ------------------------------------------------------------------------------
+* The slow-ramp rows set ramp to 1 ms: the start-up then releases while VIN
+* still rises, so a release that leaves the core short of its working point
+* shows there and not on the 10 us ramp.
 .include ../netlist/bandgap.spice
 .param vdd=3.3
+.param ramp=10u
+
+* Run length and step limit for the control section. With steps above 20 ns
+* the npn13G2 array stops with 'timestep too small' near zero current on the
+* 10 us ramp. On the 1 ms ramp 100 ns gave the same figures at slow_cold,
+* VIN 1.6 V in a third of the time (design notes 1.21).
+.csparam stop={ramp + 140u}
+.csparam tmax={ramp < 100u ? 20n : 100n}
 
 * ------------------------------------------------------------------------------
 * Supply and bandgap
 * ------------------------------------------------------------------------------
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vin 0.1
 
 * two levels down, so the bandgap is named as in the regulator and shares
@@ -50,11 +61,10 @@ let vref_op = v(vref)
 let ibg = 2 * @n.xload.xea_in.nsg13_hv_nmos[ids]
 echo "vref_op = $&vref_op"
 echo "ibg = $&ibg"
-wrdata bgstart_op.data vref_op
+wrdata bgstart_op.data vref_op stop
 
-* From all nodes at 0. The 20 ns step limit is needed because with larger
-* steps the npn13G2 array stops with 'timestep too small' near zero current.
-tran 0.1u 150u 0 20n uic
+* from all nodes at 0
+tran 0.1u $&stop 0 $&tmax uic
 let vin = v(vin)
 let vref = v(vref)
 let istart = @n.xdut.xcore.xbandgap.xopen.xstart.xmn_inject.nsg13_hv_nmos[ids]

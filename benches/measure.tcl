@@ -548,26 +548,6 @@ proc measure::loop_bench {folder file} {
     }
 }
 
-# The bandgap start-up benches: whether VREF ends in its window, and then
-# how long it took, how high VREF went and the start-up branch's final current
-proc measure::bandgap_start {folder stem duration window} {
-    set reference [reference $folder ${stem}_op.data vref_op "VREF at the operating point" $window]
-    set data [transient $folder $stem.data $duration "the bandgap start-up"]
-
-    # a start-up that ends outside the window gets no other figure
-    lassign $window low high
-    set final [lindex [column $data vref] end]
-    set started [expr {$final >= $low && $final <= $high}]
-    print started $started
-    if {!$started} {
-        return
-    }
-    set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
-    print settle_time [expr {$time * 1e6}]
-    print vref_peak [peak [column $data vref]]
-    print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
-}
-
 proc measure::bench {name folder} {
     # the specification's VOUT window, and VREF's through the divider of two
     set vout_window {1.164 1.236}
@@ -604,10 +584,22 @@ proc measure::bench {name folder} {
             print preset_settled [ends_within [column $preset vout] $reference 0.01]
         }
         bgstart {
-            bandgap_start $folder bgstart 150e-6 $vref_window
-        }
-        bgramp {
-            bandgap_start $folder bgramp 1.2e-3 $vref_window
+            set point [table [file join $folder bgstart_op.data] 1]
+            set reference [within "VREF at the operating point" [lindex [column $point vref_op] 0] {*}$vref_window]
+            set data [transient $folder bgstart.data [lindex [column $point stop] 0] "the bandgap start-up"]
+
+            # a start-up that ends outside the window gets no other figure
+            lassign $vref_window low high
+            set final [lindex [column $data vref] end]
+            set started [expr {$final >= $low && $final <= $high}]
+            print started $started
+            if {!$started} {
+                return
+            }
+            set time [settle_time [scale $data] [column $data vin] [column $data vref] $reference 0.01]
+            print settle_time [expr {$time * 1e6}]
+            print vref_peak [peak [column $data vref]]
+            print startup_current [expr {[final_mean [scale $data] [column $data istart]] * 1e6}]
         }
         supply {
             set point [table [file join $folder supply_op.data] 1]

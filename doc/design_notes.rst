@@ -276,27 +276,31 @@ case C7 is not mended.
 
 Second-review case S1 asks whether the start-up, released by a current
 ratio, lets go before the core can carry itself on a slow ramp. The bgdip
-bench that ramped the supply in 1 ms is gone (note 1.6), so the bgramp bench
-now ramps VIN from 0 to 1.6 or 3.6 V in 1 ms from all nodes at 0, with the
-bandgap alone and its loads, for 1.2 ms. It prints whether VREF ends in its
-window, VREF's peak and the start-up branch's final current, each an own row
-at every corner. In the .ci/run of commit 1ab5a9a VREF ended in its window
-in all six runs, peaked at 0.5976 to 0.6209 V (the highest at slow_cold,
-VIN 3.6 V), and the branch ended at 0.0002 uA or less. bgstart now prints
-its VREF peak too: in the same run, after the 10 us ramp, it reaches 0.6207
-to 0.6726 V in the bandgap alone, over 0.65 V at fast_hot (0.6508 and
-0.6608 V at VIN 1.6 and 3.6 V) and at slow_cold, VIN 3.6 V (0.6726 V), as
-in the supply bench (note 1.18). With a 100 ns step limit the six bgramp
-runs took 3.0 minutes of that run's wall time. With bgstart's 20 ns the run
-at slow_cold, VIN 1.6 V gave the same figures as with 100 ns (settled at
-858 us, VREF peak 0.60269 V, branch current 7e-11 uA) in 8 minutes against
-2.4 (signoff sim of scratch copies).
+bench that ramped the supply in 1 ms is gone (note 1.6), so the bgstart
+bench now takes its ramp time as a parameter, and three own rows run it
+with VIN ramped from 0 to 1.6 or 3.6 V in 1 ms, from all nodes at 0, for
+140 us past the ramp: whether VREF ends in its window, VREF's peak and the
+start-up branch's final current, at every corner. In commit 1ab5a9a these
+runs had a deck of their own (bgramp), which repeated bgstart but for the
+ramp, run length and step limit. In its .ci/run VREF ended in its window in
+all six runs, peaked at 0.5976 to 0.6209 V (the highest at slow_cold, VIN
+3.6 V), and the branch ended at 0.0002 uA or less; signoff sim of the
+merged deck on a scratch copy gave the same figures to the printed digits.
+bgstart now prints its VREF peak too: in the same .ci/run, after the 10 us
+ramp, it reaches 0.6207 to 0.6726 V in the bandgap alone, over 0.65 V at
+fast_hot (0.6508 and 0.6608 V at VIN 1.6 and 3.6 V) and at slow_cold, VIN
+3.6 V (0.6726 V), as in the supply bench (note 1.18). The step limit is
+20 ns on the 10 us ramp and 100 ns on the 1 ms one: with 20 ns the run at
+slow_cold, VIN 1.6 V gave the same figures (settled at 858 us, VREF peak
+0.60269 V, branch current 7e-11 uA) in 8 minutes against 2.4 (signoff sim
+of scratch copies), and the six slow runs took 3.0 minutes of the wall time
+of that .ci/run.
 
 1.22 Gate voltage of the core and amplifier before the core starts
 ------------------------------------------------------------------
 
 Past the kick stack, the devices bench's data up to the stop (.ci/run of
-7e49fff) show 3.447 V (fast_hot) and 3.434 V (slow_cold) between the drain
+37260b7) show 3.447 V (fast_hot) and 3.434 V (slow_cold) between the drain
 (nmir, near VIN) and the gate (NB, near 0 V) of the bandgap amplifier's
 NMOS pair, over 3.3 V from 9.8 to 31.1 us and from 9.8 to 44.8 us, and
 3.40 and 3.43 V between PG and VREF across the core's VREF mirror legs,
@@ -309,13 +313,13 @@ on the other sees VIN less a few hundred mV. With the kick gates on KG
 20u) on that circuit cut the time over 3.3 V of the pair from 33.3 to
 27.1 us and of the legs from 7.9 to 1.5 us, with peaks of 3.448 and
 3.327 V (signoff sim of scratch copies cut to their first 150 us), so a
-faster kick alone does not mend it. The
-start is slow at VIN 3.6 V because the injector, held to a few hundred nA
-by its source string, must move PG and 24 pF by about 1 V (note 1.17). Two
-ways out remain and neither fits this design yet: a start inside the ramp,
-which needs an injector that can't hold PG below its working level (review
-case C5), or cascodes on the core mirror legs and the amplifier pair, which
-cost headroom at VIN 1.6 V and change the drawn core. device_gate stays on
+faster kick alone does not mend it. The start is slow at VIN 3.6 V because
+the injector, held to a few hundred nA by its source string, must move PG
+and 24 pF by about 1 V (note 1.17). Two ways out remain and neither fits
+this design yet: a start inside the ramp, which needs an injector that
+can't hold PG below its working level (review case C5), or cascodes on the
+core mirror legs and the amplifier pair, which cost headroom at VIN 1.6 V
+and change the drawn core. device_gate stays on
 the pending list with three attempts: the kick gates on NB (note 1.15), on
 KG (note 1.20), and the larger kick capacitor.
 

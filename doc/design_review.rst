@@ -146,8 +146,9 @@ The start-up cases were run on the bandgap alone.
      - The release threshold is set above the region where the bipolars are
        off at -40 C, by a current ratio.
      - own rows bg_slow_ramp, bg_slow_ramp_peak and bg_slow_ramp_off
-       (bgramp bench: VIN from 0 to 1.6 and 3.6 V in 1 ms, bandgap alone,
-       every corner, design notes 1.21).
+       (bgstart bench with VIN ramped from 0 to 1.6 and 3.6 V in 1 ms,
+       bandgap alone, every corner, design notes 1.21), and the bgstart
+       tests of measure.test.
    * - S2
      - A release held by a latch keeps its state while VIN dips and the core
        collapses, so the bandgap stays at zero current when VIN returns.
@@ -280,9 +281,9 @@ or run that covers each case. Rows that are still missed stand in
      - own row device_gate (devices bench), no value yet (pending). Read
        from the devices bench's data up to its stop at 1.301 ms in the
        .ci/run of 7e49fff, the first kick device still sees 3.60 V at both
-       corners before the core starts, and the bandgap amplifier's pair and
-       the VREF mirror legs up to 3.447 V (design notes 1.22), so the case
-       is not mended.
+       corners before the core starts, and in the .ci/run of 37260b7 the
+       bandgap amplifier's pair and the VREF mirror legs up to 3.447 V
+       (design notes 1.22), so the case is not mended.
    * - C8
      - PSR had 0.6 dB of margin, and the loop gain at the bond-wire
        resonance was -9.8 dB at 0.1 mA.

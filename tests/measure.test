@@ -635,7 +635,7 @@ test command-bgstart "start-up figures from files" -body {
     }
     file mkdir $scratch/bgstart
     write_file $scratch/bgstart/bgstart.data $text
-    write_file $scratch/bgstart/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    write_file $scratch/bgstart/bgstart_op.data " vin vref_op stop\n 1.6 0.6 150e-6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart
 } -match regexp -result {started = 1\nsettle_time = 65\.[0-9]+\nvref_peak = 0\.6\nstartup_current = 0\.02}
 
@@ -647,7 +647,7 @@ test command-bgstart-never "a start-up that never reaches the window counts as n
     }
     file mkdir $scratch/bgstart_never
     write_file $scratch/bgstart_never/bgstart.data $text
-    write_file $scratch/bgstart_never/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    write_file $scratch/bgstart_never/bgstart_op.data " vin vref_op stop\n 1.6 0.6 150e-6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_never
 } -result {started = 0}
 
@@ -659,7 +659,7 @@ test command-bgstart-high "a start-up that ends above the window counts as not s
     }
     file mkdir $scratch/bgstart_high
     write_file $scratch/bgstart_high/bgstart.data $text
-    write_file $scratch/bgstart_high/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    write_file $scratch/bgstart_high/bgstart_op.data " vin vref_op stop\n 1.6 0.6 150e-6\n"
     exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_high
 } -result {started = 0}
 
@@ -674,7 +674,7 @@ test command-bgstart-aborted "a start-up cut short by ngspice fails" -body {
     }
     file mkdir $scratch/bgstart_short
     write_file $scratch/bgstart_short/bgstart.data $text
-    write_file $scratch/bgstart_short/bgstart_op.data " vref_op vref_op\n 0.6 0.6\n"
+    write_file $scratch/bgstart_short/bgstart_op.data " vin vref_op stop\n 1.6 0.6 150e-6\n"
     catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_short} message
     string match "*the bandgap start-up stops at 100 us, not 150 us*" $message
 } -result 1
@@ -687,13 +687,13 @@ test command-bgstart-wrong-state "an operating point outside the VREF window fai
     }
     file mkdir $scratch/bgstart_zero
     write_file $scratch/bgstart_zero/bgstart.data $text
-    write_file $scratch/bgstart_zero/bgstart_op.data " vref_op vref_op\n 0.03 0.03\n"
+    write_file $scratch/bgstart_zero/bgstart_op.data " vin vref_op stop\n 1.6 0.03 150e-6\n"
     catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_zero} message
     string match "*VREF at the operating point is 0.03, outside*" $message
 } -result 1
 
-# A 1 ms ramp to 1.6 V; VREF starts at 500 us and rings once, with its peak at
-# x = 3 pi / 4: 0.6 (1 + exp(-3 pi / 4) / sqrt(2)) = 0.64022 V
+# A 1 ms ramp to 1.6 V, run to 1.14 ms; VREF starts at 500 us and rings once,
+# with its peak at x = 3 pi / 4: 0.6 (1 + exp(-3 pi / 4) / sqrt(2)) = 0.64022 V
 proc slow_ramp {stop} {
     set text " time vin vref istart\n"
     foreach t [time_grid $stop 1e-6] {
@@ -708,29 +708,37 @@ proc slow_ramp {stop} {
     return $text
 }
 
-test command-bgramp "slow-ramp figures, with the peak of a ringing VREF" -body {
-    file mkdir $scratch/bgramp
-    write_file $scratch/bgramp/bgramp.data [slow_ramp 1.2e-3]
-    write_file $scratch/bgramp/bgramp_op.data " vref_op vref_op\n 0.6 0.6\n"
-    set figures [exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp]
+test command-bgstart-slow "a 1 ms ramp, with the peak of a ringing VREF" -body {
+    file mkdir $scratch/bgstart_slow
+    write_file $scratch/bgstart_slow/bgstart.data [slow_ramp 1.14e-3]
+    write_file $scratch/bgstart_slow/bgstart_op.data " vin vref_op stop\n 1.6 0.6 1.14e-3\n"
+    set figures [exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_slow]
     regexp {vref_peak = ([0-9.]+)} $figures -> peak
     list [regexp {started = 1} $figures] [expr {abs($peak - 0.64022) < 2e-4}] \
         [regexp {startup_current = 0\.02\n?$} $figures]
 } -result {1 1 1}
 
-test command-bgramp-aborted "a slow ramp cut short at 1 ms fails" -body {
-    file mkdir $scratch/bgramp_short
-    write_file $scratch/bgramp_short/bgramp.data [slow_ramp 1e-3]
-    write_file $scratch/bgramp_short/bgramp_op.data " vref_op vref_op\n 0.6 0.6\n"
-    catch {exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp_short} message
-    string match "*the bandgap start-up stops at 1000 us, not 1200 us*" $message
+test command-bgstart-slow-aborted "a 1 ms ramp cut short at 1 ms fails" -body {
+    file mkdir $scratch/bgstart_slow_short
+    write_file $scratch/bgstart_slow_short/bgstart.data [slow_ramp 1e-3]
+    write_file $scratch/bgstart_slow_short/bgstart_op.data " vin vref_op stop\n 1.6 0.6 1.14e-3\n"
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_slow_short} message
+    string match "*the bandgap start-up stops at 1000 us, not 1140 us*" $message
 } -result 1
 
-test command-bgramp-no-point "a slow ramp without its operating point fails" -body {
-    file mkdir $scratch/bgramp_no_point
-    write_file $scratch/bgramp_no_point/bgramp.data [slow_ramp 1.2e-3]
-    catch {exec tclsh [file join $here .. benches measure.tcl] bgramp $scratch/bgramp_no_point} message
-    string match "*bgramp_op.data*" $message
+test command-bgstart-no-stop "an operating point without the run length fails" -body {
+    file mkdir $scratch/bgstart_no_stop
+    write_file $scratch/bgstart_no_stop/bgstart.data [slow_ramp 1.14e-3]
+    write_file $scratch/bgstart_no_stop/bgstart_op.data " vin vref_op\n 1.6 0.6\n"
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_no_stop} message
+    string match "*no vector stop*" $message
+} -result 1
+
+test command-bgstart-no-point "a start-up without its operating point fails" -body {
+    file mkdir $scratch/bgstart_no_point
+    write_file $scratch/bgstart_no_point/bgstart.data [slow_ramp 1.14e-3]
+    catch {exec tclsh [file join $here .. benches measure.tcl] bgstart $scratch/bgstart_no_point} message
+    string match "*bgstart_op.data*" $message
 } -result 1
 
 file delete -force $scratch

@@ -106,8 +106,9 @@ stop (design notes 1.18). Before the core starts on a ramp to 3.6 V, the
 first kick device of the start-up sees the whole VIN across its gate, and
 the bandgap amplifier's pair and the VREF mirror legs up to 3.45 V between
 gate and drain (design notes 1.20 and 1.22). The tap stands 0.27 to 0.28 V
-above the test-mux wells in the dip to 0.3 V (design notes 3.9). Three of the 30 mismatch samples of the bandgap start-up settle after
-more than 100 us (design notes 1.17). The noise row is a stretch goal,
+above the test-mux wells in the dip to 0.3 V (design notes 3.9). Three of
+the 30 mismatch samples of the bandgap start-up settle after more than
+100 us (design notes 1.17). The noise row is a stretch goal,
 printed and gating nothing. The bandgap dominates the noise, and the VREF
 low-pass that would meet it is not built.
 
@@ -183,7 +184,7 @@ log closed, with the benches sharing the cores.
 | bgstart (with 30 mismatch runs) | 36 | 8.1 min |
 | iq | 1 | 6.6 min |
 | devices | 2 | 3.9 min |
-| bgramp | 6 | 3.0 min |
+| bgramp, the slow-ramp runs now made by bgstart with a 1 ms ramp | 6 | 3.0 min |
 | step | 3 | 2.6 min |
 | startup | 3 | 2.1 min |
 | dropout, loop, noise, psr, bgloop | 20 | 1.5 min or less each |
