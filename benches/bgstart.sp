@@ -9,12 +9,12 @@ klareg bgstart bench: bandgap start-up from all nodes at 0
 .param vdd=3.3
 .param ramp=10u
 
-* Run length and step limit for the control section. With steps above 20 ns
-* the npn13G2 array stops with 'timestep too small' near zero current on the
-* 10 us ramp. On the 1 ms ramp 100 ns gave the same figures at slow_cold,
-* VIN 1.6 V in a third of the time (design notes 1.21).
+* Run length for the control section. The step limit is 100 ns on both
+* ramps, with the npn current tolerance of the whole-circuit benches; with
+* 20 ns and the default tolerance every figure agreed within 0.05 us and
+* 0.7 mV over the 30 mismatch samples at slow_cold (design notes 4.15).
 .csparam stop={ramp + 140u}
-.csparam tmax={ramp < 100u ? 20n : 100n}
+.csparam tmax=100n
 
 * ------------------------------------------------------------------------------
 * Supply and bandgap
@@ -45,6 +45,8 @@ xdut vin 0 vref iea ibt ipark bgstart_top
 * ------------------------------------------------------------------------------
 .include bandgap_loads.inc
 xload vin 0 vref iea ibt ipark bandgap_loads
+
+.include npn_tolerance.inc
 
 .control
 * operating point, from the hints, without the transient fallback

@@ -8,12 +8,35 @@
 * at a base-emitter voltage move by about 0.1 V over temperature and are left
 * out, because a fixed hint on them fails at -40 C. The start-up benches show
 * that the circuit reaches this state from all nodes at 0.
-.param hint_vls = {min(hint_vin - 0.01, 2.45)}
+*
+* Newton fails from more than about 30 mV of error on the bandgap mirror
+* gate, the pass gate, the driver gate and the last kick node, so those four
+* follow process and temperature. The corners set vcore to 1.08, 1.2 and
+* 1.32 V with the ss, tt and ff models, so hint_process stands for the
+* process. ngspice has no temperature in a parameter, so a bench that runs
+* away from 27 C sets hint_temp from its control section and resets.
+.param hint_vls     = {min(hint_vin - 0.01, 2.45)}
+.param hint_temp    = 27
+.param hint_dt      = {hint_temp - 27}
+.param hint_process = {(vcore - 1.2) / 0.12}
+
+* bandgap: the shared part, and the core's emitter and start-up sense nodes,
+* which the regulator's operating point at the slow corner needs and which
+* stall the bandgap bench's at -40 C
+.include bandgap_hints.inc
+.nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
+
+* These replace the bandgap's own hints on the mirror gate and the last kick
+* node, which the bandgap bench keeps: with both replaced, one bgstart sample
+* at slow_cold failed its operating point.
+.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.019+0.00049*hint_dt+0.039*hint_process}
++        v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.019+0.00049*hint_dt+0.039*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={hint_vin-0.125-0.00103*hint_dt-0.463*(hint_vin-1.6)-0.017*hint_process-0.010*hint_process*(hint_vin-1.6)}
 
 * regulator path
 .nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600
-+        v(xdut.xcore.ibt)=0.005 v(xdut.xcore.pgate)={hint_vin-0.6-40*hint_load}
-+        v(xdut.xcore.vg)={0.5+45*hint_load} v(xdut.xcore.xea.nref)={hint_vin-0.77}
++        v(xdut.xcore.ibt)=0.005 v(xdut.xcore.pgate)={hint_vin-0.558+0.00128*hint_dt-41.7*hint_load-0.078*hint_dt*hint_load+0.43*hint_load*(hint_vin-1.6)+0.059*hint_process+0.93*hint_process*hint_load}
++        v(xdut.xcore.vg)={0.536-0.00109*hint_dt+43.5*hint_load-0.009*(hint_vin-1.6)+0.067*hint_dt*hint_load-1.09*hint_load*(hint_vin-1.6)-0.046*hint_process-2.04*hint_process*hint_load} v(xdut.xcore.xea.nref)={hint_vin-0.77}
 +        v(xdut.xcore.xea.tail)=1.25 v(xdut.xcore.xdriver.nsrc)={0.001+10*hint_load}
 * test domain
 .nodeset v(xdut.xcore.vls)={hint_vls} v(xdut.xcore.clr)=0 v(xdut.xcore.clr_n)=1.19
@@ -33,8 +56,3 @@
 +        v(xdut.xcore.xmux.nnor1)={hint_vls} v(xdut.xcore.xmux.nnor2)={hint_vls}
 +        v(xdut.xcore.xmux.nnor3)={hint_vls} v(xdut.xcore.xmux.npd)={hint_vls}
 +        v(xdut.xcore.xmux.ntap)=0.600
-* bandgap: the shared part, and the core's emitter and start-up sense nodes,
-* which the regulator's operating point at the slow corner needs and which
-* stall the bandgap bench's at -40 C
-.include bandgap_hints.inc
-.nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25

@@ -37,6 +37,7 @@ rten  ten 0 1k
 rtrst trst_n 0 1k
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 * operating point

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * npn_tolerance.inc    current tolerance of the whole-circuit transients
 * ------------------------------------------------------------------------------
-* Included by the startup, supply and devices benches. Each npn13G2 unit
-* carries about 10 nA, and with the kit's default abstol of 1 pA the
+* Included by the startup, supply, devices and bgstart benches. Each npn13G2
+* unit carries about 10 nA, and with the kit's default abstol of 1 pA the
 * convergence test of each unit held the current through its 52 Ohm internal
 * collector resistance (rci of the Nx=1 card) to 0.05 nV, so a step cut in
 * the array, as on the VDDC detector's edge, ended in 'timestep too small'

@@ -45,6 +45,7 @@ rtrst trst_n 0 1k
 .include npn_tolerance.inc
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale

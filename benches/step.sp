@@ -35,6 +35,7 @@ rtrst trst_n 0 1k
 rten  ten 0 1k
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale

@@ -42,6 +42,7 @@ vload load 0 dc {iload}
 .include npn_tolerance.inc
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale

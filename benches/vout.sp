@@ -42,6 +42,7 @@ rtrst trst_n 0 1k
 .option rshunt=1e13
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 op
