@@ -58,7 +58,8 @@ The npn13G2 model with self-heating stops with "timestep too small" near
 zero collector current, which every start-up from all nodes at zero passes
 through. Every npn13G2 instance therefore has selft=0. A unit carries under
 0.1 uA at about 0.8 V, so its self-heating is well under 1 mK. The start-up
-transients also limit the time step to 20 ns.
+transients also limit the time step, to 100 ns with a current tolerance of
+1 nA (notes 4.13 and 4.15).
 
 1.6 Restart after a dip to 0.6 V
 --------------------------------
@@ -289,12 +290,11 @@ merged deck on a scratch copy gave the same figures to the printed digits.
 bgstart now prints its VREF peak too: in the same .ci/run, after the 10 us
 ramp, it reaches 0.6207 to 0.6726 V in the bandgap alone, over 0.65 V at
 fast_hot (0.6508 and 0.6608 V at VIN 1.6 and 3.6 V) and at slow_cold, VIN
-3.6 V (0.6726 V), as in the supply bench (note 1.18). The step limit is
-20 ns on the 10 us ramp and 100 ns on the 1 ms one: with 20 ns the run at
-slow_cold, VIN 1.6 V gave the same figures (settled at 858 us, VREF peak
-0.60269 V, branch current 7e-11 uA) in 8 minutes against 2.4 (signoff sim
-of scratch copies), and the six slow runs took 3.0 minutes of the wall time
-of that .ci/run.
+3.6 V (0.6726 V), as in the supply bench (note 1.18). On the 1 ms ramp a
+20 ns step limit gave the same figures as 100 ns at slow_cold, VIN 1.6 V
+(settled at 858 us, VREF peak 0.60269 V, branch current 7e-11 uA) in
+8 minutes against 2.4 (signoff sim of scratch copies). Both ramps now run
+with 100 ns (note 4.15).
 
 1.22 Gate voltage of the core and amplifier before the core starts
 ------------------------------------------------------------------
@@ -536,8 +536,9 @@ solver then starts from an inconsistent state. The hints are now one shared
 file, benches/klareg_hints.inc, that covers every node setting a branch
 current or a loop state, with its values given as functions of the bench's
 supply and load. Nodes at a base-emitter voltage move by about 0.1 V over
-temperature and stay unhinted. Newton converges directly at typical and
-fast_hot, and at the slow corner gmin stepping still finishes the job.
+temperature and stay unhinted. Four of the hints also follow process and
+temperature (note 4.15). Where Newton still fails from the hints, gmin
+stepping finishes the job.
 
 4.5 Dummy npn units made the operating point singular
 -----------------------------------------------------
@@ -771,6 +772,50 @@ changes of note 1.20, only 3 of the 12 supply runs finished. Which change
 moved which stop was not separated, and the shunt went with the kick
 gates. It would also hold a node left to leakage near VSS in the
 transients.
+
+4.15 CPU time of the sign-off run
+---------------------------------
+
+The .ci/run of commit dc91ef0 used 217 minutes of CPU time in a clean
+clone, over the 3 hours within which a run on two cores fits CI's 120
+minutes. signoff sim of the vout bench alone took 97.5 CPU minutes, because
+480 of its 1,094 operating points fell back on gmin stepping at 7 to 15 s
+each, and the bgstart runs took about 64 s each with the 20 ns step limit of
+the 10 us ramp.
+
+With every other hint set to its solution at slow_cold, -40 C, VIN 1.6 V and
+0.1 mA, Newton still failed from the shared hints on four nodes alone: the
+bandgap mirror gate, the pass gate, the driver gate and the last kick node,
+70 to 150 mV off. Those four hints now follow process and temperature,
+fitted within 6 mV over the 36 corner, supply, load and temperature points
+of the row's first mismatch sample. The corner's vcore stands for the
+process, and benches/temperature_hints.inc sets the run's temperature and
+resets the circuit. signoff sim of the vout bench then took 83.0 CPU
+minutes, with 288 runs on gmin stepping, 4 operating points failing against
+6, and no run in the high state against 6. The new mirror-gate and
+kick-node hints together made one slow_cold sample of the bandgap bench
+fail its operating point, so that bench keeps its own.
+
+At slow_cold and 85 C Newton still fails with all 70 hinted nodes at their
+solution, and converges from the solution of all 498 nodes of the project's
+own subcircuits, so the rppd string nodes and the core's wiring nodes
+matter there too.
+
+The bgstart bench now runs the 10 us ramp with the 100 ns step limit and
+the 1 nA current tolerance of the whole-circuit benches (note 4.13). Rerun
+in plain ngspice on the 42 run folders of the .ci/run of commit dc91ef0,
+every settling time agreed with the 20 ns runs within 0.05 us, every
+branch current to the printed digits, and every VREF peak within 0.7 mV,
+lower with the coarser step. The mismatch samples took about 26 s against
+65 s. With the tolerance the 1 ms ramp at slow_cold, VIN 3.6 V peaks
+0.26 mV lower (0.6206 V). A step limit of 200 ns on the 1 ms ramp halved
+those runs but read that peak 1.7 mV low, and was not kept.
+
+The .ci/run of commit bedc501, with both changes, used 170 minutes of CPU
+time and 24 minutes 18 seconds of wall time. Every row figure agrees with
+that of commit dc91ef0 within 0.03%, the bandgap start-up times within
+0.05 us and bg_slow_ramp_peak within 0.26 mV, and vout_mismatch gave a value
+in 1,076 runs against 1,068.
 
 5. Layout
 =========

@@ -110,9 +110,9 @@ will.
      - risks the CI time and the iq row
      - One vout run timed at slow_cold with mismatch, an iq run of 6 ms with
        the drift of VOUT printed, and faults aimed at short benches.
-     - README (run time per bench and per run, listed as run_time), iq
-       bench (vout_drift): 47.2 uA at typical in the .ci/runs of 8bccfd2 and
-       0ca8d3c.
+     - README (run time per bench and per run, and the CPU time that
+       .ci/run prints, listed as run_time), iq bench (vout_drift): 47.2 uA
+       at typical in the .ci/runs of 8bccfd2, 0ca8d3c and bedc501.
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.
@@ -224,12 +224,13 @@ or run that covers each case. Rows that are still missed stand in
        (in the loop and dropout benches with the rppd string nodes typed
        out by string_hints.tcl), the transient fallback switched off in
        every bench, the dummy ring left out of the simulated core as LVS
-       leaves it out, a dropout sweep that ends at 1.3 V, and a 0.1 pS
-       shunt on every node in the vout bench.
+       leaves it out, a dropout sweep that ends at 1.3 V, a 0.1 pS shunt
+       on every node in the vout bench, and four hints that follow process
+       and temperature (design notes 4.15).
      - vout_corners, psr, phase_margin and dropout give a value at every
-       corner. In the .ci/run of commit 0ca8d3c 6 of the 1,080 vout_mismatch
-       runs, all at VIN 3.6 V, still fail their operating point, at once and
-       without a time-out (op_convergence, run_time).
+       corner. In the .ci/run of commit bedc501 4 of the 1,080 vout_mismatch
+       runs, all at -40 C and VIN 3.6 V, still fail their operating point,
+       at once and without a time-out (op_convergence, run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.

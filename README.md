@@ -44,12 +44,11 @@ tied to VSS in the top cell, so no test path can open.
 ## 2. Results by corner
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit 1ab5a9a, whose `signoff run signoff/klareg.toml` simulated bg_core
+commit bedc501, whose `signoff run signoff/klareg.toml` simulated bg_core
 from its drawn layout and every other block from its schematic with
 estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`. Every start-up transient begins from all nodes
-at 0 V (design notes 4.12); the runs before commit aa4fc97 began from the
-operating-point hints.
+at 0 V (design notes 4.12).
 
 The first table gives the rows whose every run gave a figure: the worst
 figure at each corner, and the least margin to the limit over the corners.
@@ -62,20 +61,20 @@ dash marks a corner where the row does not run.
 | vout_corners | 1.164 to 1.236 V | 1.204 | 1.207 | 1.19 | 0.0256 |
 | dropout | at most 0.3 V | - | 0.2028 | - | 0.0972 |
 | phase_margin | at least 50 deg | 74.05 | 71.99 | 78.15 | 22 |
-| psr | at least 40 dB | 47.9 | 46.39 | 49.5 | 6.39 |
-| undershoot | at most 0.04 V | 0.006495 | 0.005894 | 0.007126 | 0.0329 |
+| psr | at least 40 dB | 47.9 | 46.38 | 49.5 | 6.38 |
+| undershoot | at most 0.04 V | 0.006496 | 0.005894 | 0.007126 | 0.0329 |
 | startup | at most 200 us | 125 | 131.1 | 119.7 | 68.9 |
 | iq | at most 60 uA | 47.22 | - | - | 12.8 |
 | noise (stretch) | at most 60 uV | 204.5 | 193.3 | 210.5 | -150 |
 | bg_phase_margin | at least 50 deg | 64.48 | 66 | 62.04 | 12 |
-| bg_startup | at most 100 us | 78.43 | 90.87 | 74.89 | 9.13 |
+| bg_startup | at most 100 us | 78.44 | 90.87 | 74.89 | 9.13 |
 | bg_startup_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
 | loop_gain_margin | at least 10 dB | 11.57 | 11.97 | 11.15 | 1.15 |
 | bg_started | at least 1 count | 1 | 1 | 1 | 0 |
-| bg_startup_mismatch | at most 100 us | - | 109.8 | - | -9.79 |
+| bg_startup_mismatch | at most 100 us | - | 109.8 | - | -9.8 |
 | bg_startup_off_mismatch | at most 0.1 uA | - | 1.007e-10 | - | 0.1 |
 | bg_slow_ramp | at least 1 count | 1 | 1 | 1 | 0 |
-| bg_slow_ramp_peak | at most 0.65 V | 0.6008 | 0.6209 | 0.5979 | 0.0291 |
+| bg_slow_ramp_peak | at most 0.65 V | 0.6008 | 0.6206 | 0.5979 | 0.0294 |
 | bg_slow_ramp_off | at most 0.1 uA | 1.092e-06 | 1.655e-10 | 0.0001968 | 0.0998 |
 | startup_preset_closed | at most 0 count | 0 | 0 | 0 | 0 |
 | startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
@@ -85,22 +84,21 @@ them are own rows of the project except vout_mismatch.
 
 | Row | Limit | Figures where measured | Runs without a figure |
 |-----|-------|------------------------|-----------------------|
-| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,068 runs; 6 runs in the high state, all at VIN 3.6 V (3.556 to 3.600 V) | 6 of 1,080, operating point, all at VIN 3.6 V |
-| supply_vout_peak | at most 1.32 V | 1.197 to 1.210 V in the 5 runs that finished, all at VIN 1.6 V | 7 of 12: 6 transients stopped, 1 operating point failed |
-| supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V); 0.660 and 0.676 V before the stop at fast_hot and slow_cold, VIN 3.6 V | as above |
+| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,076 runs; none in the high state | 4 of 1,080, operating point, all at -40 C and VIN 3.6 V |
+| supply_vout_peak | at most 1.32 V | 1.197 to 1.210 V in the 5 runs that finished, all at VIN 1.6 V | 7 of 12, transients stopped |
+| supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V); 0.660 and 0.676 V before the stop at fast_hot and slow_cold, VIN 3.6 V (.ci/run of 7e49fff) | as above |
 | supply_recovery | at most 200 us | 109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V | 4 of 6 |
 | supply_well_forward | at most 0 V | 0.266 to 0.279 V in the same 5 runs, from the tap in the dip to 0.3 V | as for supply_vout_peak |
-| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop 3.60 V on the first kick device, 1.03 V and 0.004 V | both runs, transient stopped at 1.301 ms |
+| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop 3.60 V on the first kick device and 1.03 V of VCE; 0.004 V of reverse VBE (.ci/run of 7e49fff) | both runs, transient stopped at 1.301 ms |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
 corner, supply, load and temperature. The runs without a figure fail on the
-solver or settle in a wrong DC state: a few mismatch samples at VIN 3.6 V
-end with a singular matrix or in the bandgap's high state (design notes 4.8,
-4.11 and 1.19), and the whole-circuit transients stop with "timestep too
-small" in the npn13G2 units, mostly on the return of the supply from the
-1 ms dip at VIN 3.6 V, with the schematic core as well as the drawn one
-(design notes 4.6 and 4.13). The start-up overshoot of VREF is over its
+solver. In four mismatch samples at -40 C and VIN 3.6 V gmin and source
+stepping fail to converge (design notes 4.11 and 4.15). The whole-circuit
+transients stop with "timestep too small" in the npn13G2 units, mostly on
+the return of the supply from the 1 ms dip at VIN 3.6 V, with the
+schematic core as well as the drawn one (design notes 4.6 and 4.13). The start-up overshoot of VREF is over its
 limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6 V before those runs
 stop (design notes 1.18). Before the core starts on a ramp to 3.6 V, the
 first kick device of the start-up sees the whole VIN across its gate, and
@@ -168,32 +166,33 @@ signed off.
 ## 5. Run time
 
 One vout run whose operating point converges by Newton from the hints takes
-about 1.5 s in ngspice (plain ngspice on the run folder of
-`signoff sim signoff/klareg.toml vout --corner typical --at vdd=1.6
---at temp=-40 --at iload=0.1m --samples 2`, with bg_core extracted and its
-dummy units left out). At the slow corner every run needs dynamic gmin
-stepping and takes 15 to 60 s, against the plan's 2 s a run. The table
-below gives the wall time of each bench in the `.ci/run` of commit 1ab5a9a
-in a clean clone on eight cores, from the first deck written to the last
-log closed, with the benches sharing the cores.
+about 2 s in ngspice, and one that needs dynamic gmin stepping 7 to 15 s.
+In the run of the table below 288 of the 1,094 vout runs needed gmin
+stepping, most of them at slow_cold and 85 C and at fast_hot and VIN 3.6 V
+(design notes 4.15). The table gives the wall time of each bench in the
+`.ci/run` of commit bedc501 in a clean clone on eight cores, from the first
+deck written to the last log closed, with the benches sharing the cores.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| vout | 1,094 | 13.9 min |
-| supply | 12 | 9.6 min |
-| bgstart (with 30 mismatch runs) | 36 | 8.1 min |
-| iq | 1 | 6.6 min |
-| devices | 2 | 3.9 min |
-| bgramp, the slow-ramp runs now made by bgstart with a 1 ms ramp | 6 | 3.0 min |
-| step | 3 | 2.6 min |
-| startup | 3 | 2.1 min |
-| dropout, loop, noise, psr, bgloop | 20 | 1.5 min or less each |
-| planted fault startup_cut (bgstart at every corner) | 6 | 1.4 min |
+| vout | 1,094 | 10.8 min |
+| supply | 12 | 6.9 min |
+| iq | 1 | 4.2 min |
+| bgstart (30 mismatch runs and 6 runs with a 1 ms ramp) | 42 | 3.7 min |
+| devices | 2 | 2.5 min |
+| step | 3 | 1.7 min |
+| dropout | 2 | 1.6 min |
+| startup | 3 | 1.4 min |
+| loop, psr, bgloop, noise | 18 | 0.9 min or less each |
+| planted fault startup_cut (bgstart at every corner) | 6 | 0.7 min |
 
-The spec check of klareg.toml took 34 minutes (2,051 s), and the whole of
-`.ci/run` 37 minutes 13 seconds, within the 45 minutes aimed at. Seven
-supply runs and both devices runs stop early with "timestep too small", so
-those benches will take longer once they run through.
+The spec check of klareg.toml took 22 minutes (1,324 s), and the whole of
+`.ci/run` 24 minutes 18 seconds of wall time and 170 minutes of CPU time
+(user plus system, summed over every process), which `.ci/run` prints at
+its end. A run on two cores must stay within CI's 120 minutes, so the CPU
+time is held under 3 hours. Seven supply runs and both devices runs stop
+early with "timestep too small", so those benches will take longer once
+they run through.
 
 A run whose operating point fails stops within seconds to minutes, by
 count, because the transient fallback of ngspice is switched off in every
