@@ -89,7 +89,7 @@ them are own rows of the project except vout_mismatch.
 | supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V); 0.660 and 0.676 V before the stop at fast_hot and slow_cold, VIN 3.6 V (.ci/run of 7e49fff) | as above |
 | supply_recovery | at most 200 us | 109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V | 4 of 6 |
 | supply_well_forward | at most 0 V | 0.266 to 0.279 V in the same 5 runs, from the tap in the dip to 0.3 V | as for supply_vout_peak |
-| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop 3.60 V on the first kick device and 1.03 V of VCE; 0.004 V of reverse VBE (.ci/run of 7e49fff) | both runs, transient stopped at 1.301 ms |
+| device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop devices.tcl reads 3.60 V on the first kick device, 1.03 V of VCE and 0.004 V of reverse VBE | both runs, transient stopped at 1.301 ms |
 
 Where the operating point converges to the working state, the untrimmed
 accuracy holds with 12 mV of margin or more over every mismatch sample,
@@ -97,18 +97,18 @@ corner, supply, load and temperature. The runs without a figure fail on the
 solver. In four mismatch samples at -40 C and VIN 3.6 V gmin and source
 stepping fail to converge (design notes 4.11 and 4.15). The whole-circuit
 transients stop with "timestep too small" in the npn13G2 units, mostly on
-the return of the supply from the 1 ms dip at VIN 3.6 V, with the
-schematic core as well as the drawn one (design notes 4.6 and 4.13). The start-up overshoot of VREF is over its
-limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6 V before those runs
-stop (design notes 1.18). Before the core starts on a ramp to 3.6 V, the
-first kick device of the start-up sees the whole VIN across its gate, and
-the bandgap amplifier's pair and the VREF mirror legs up to 3.45 V between
-gate and drain (design notes 1.20 and 1.22). The tap stands 0.27 to 0.28 V
-above the test-mux wells in the dip to 0.3 V (design notes 3.9). Three of
-the 30 mismatch samples of the bandgap start-up settle after more than
-100 us (design notes 1.17). The noise row is a stretch goal,
-printed and gating nothing. The bandgap dominates the noise, and the VREF
-low-pass that would meet it is not built.
+the return of the supply from the 1 ms dip at VIN 3.6 V, with the schematic
+core as well as the drawn one (design notes 4.6 and 4.13). The start-up
+overshoot of VREF is over its limit at fast_hot (0.1 mV at VIN 1.6 V) and
+at VIN 3.6 V before those runs stop (design notes 1.18). Before the core
+starts on a ramp to 3.6 V, the first kick device of the start-up sees the
+whole VIN across its gate, and the bandgap amplifier's pair and the VREF
+mirror legs up to 3.45 V between gate and drain (design notes 1.20 and
+1.22). The tap stands 0.27 to 0.28 V above the test-mux wells in the dip to
+0.3 V (design notes 3.9). Three of the 30 mismatch samples of the bandgap
+start-up settle after more than 100 us (design notes 1.17). The noise row
+is a stretch goal, printed and gating nothing. The bandgap dominates the
+noise, and the VREF low-pass that would meet it is not built.
 
 The drawn core signs off on its own in `signoff run signoff/bg_core.toml`
 (SIGNOFF PASS in the same clean clone): the kit's DRC deck finds nothing,
