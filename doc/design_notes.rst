@@ -780,8 +780,8 @@ The .ci/run of commit dc91ef0 used 217 minutes of CPU time in a clean
 clone, over the 3 hours within which a run on two cores fits CI's 120
 minutes. signoff sim of the vout bench alone took 97.5 CPU minutes, because
 480 of its 1,094 operating points fell back on gmin stepping at 7 to 15 s
-each, and the bgstart runs took about 64 s each with the 20 ns step limit of
-the 10 us ramp.
+each, and the bgstart runs on the 10 us ramp took about 65 s each at
+slow_cold with their 20 ns step limit.
 
 With every other hint set to its solution at slow_cold, -40 C, VIN 1.6 V and
 0.1 mA, Newton still failed from the shared hints on four nodes alone: the
