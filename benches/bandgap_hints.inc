@@ -8,12 +8,24 @@
 * uic transient would start from them, so the start-up benches also include
 * bandgap_zero.inc or klareg_zero.inc, typed out from the hints by
 * zero_start.tcl, which set every hinted node to 0 V at the start.
-.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.02} v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.02}
+*
+* The corners set vcore to 1.08, 1.2 and 1.32 V with the ss, tt and ff
+* models, so hint_process stands for the process. ngspice has no temperature
+* in a parameter, so temperature_hints.inc sets hint_temp from the control
+* section and resets the circuit.
+.param hint_temp    = 27
+.param hint_dt      = {hint_temp - 27}
+.param hint_process = {(vcore - 1.2) / 0.12}
+
+.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.018+0.000495*hint_dt+0.0394*hint_process}
++        v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.018+0.000495*hint_dt+0.0394*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xcore.amp_s)={hint_vin-0.047}
-+        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.948} v(xdut.xcore.xbandgap.xopen.xamp.tail)=0.223
++        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.945+0.000563*hint_dt+0.0386*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xamp.tail)={0.2265-0.00052*hint_dt+0.029*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
-+        v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.04 v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
-+        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.863} v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.02}
++        v(xdut.xcore.xbandgap.xopen.xstart.ns)={0.034+0.00014*hint_dt+0.0079*(hint_vin-1.6)} v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
++        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.864+0.00111*hint_dt+0.0443*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.018+0.000495*hint_dt+0.0394*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick1)={0.965*hint_vin+0.048}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick2)={0.928*hint_vin+0.098}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick3)={0.889*hint_vin+0.151}
@@ -22,4 +34,4 @@
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick6)={0.750*hint_vin+0.339}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick7)={0.692*hint_vin+0.416}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kick8)={0.624*hint_vin+0.506}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={0.535*hint_vin+0.619}
++        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={hint_vin-0.129-0.0011*hint_dt-0.463*(hint_vin-1.6)-0.017*hint_process-0.010*hint_process*(hint_vin-1.6)}

@@ -49,6 +49,7 @@ xload vin 0 vref iea ibt ipark bandgap_loads
 .include npn_tolerance.inc
 
 .control
+.include temperature_hints.inc
 * operating point, from the hints, without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale

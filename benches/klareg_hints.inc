@@ -4,34 +4,29 @@
 * Hints for the operating point only, on every node that sets a branch
 * current or a loop state, so that Newton converges in a few tens of
 * iterations. The including bench sets hint_vin and hint_load to the supply
-* and load of its operating point, and names the regulator xdut.xcore. Nodes
-* at a base-emitter voltage move by about 0.1 V over temperature and are left
-* out, because a fixed hint on them fails at -40 C. The start-up benches show
-* that the circuit reaches this state from all nodes at 0.
+* and load of its operating point, and names the regulator xdut.xcore. The
+* start-up benches show that the circuit reaches this state from all nodes
+* at 0.
 *
-* Newton fails from more than about 30 mV of error on the bandgap mirror
-* gate, the pass gate, the driver gate and the last kick node, so those four
-* follow process and temperature. The corners set vcore to 1.08, 1.2 and
-* 1.32 V with the ss, tt and ff models, so hint_process stands for the
-* process. ngspice has no temperature in a parameter, so a bench that runs
-* away from 27 C sets hint_temp from its control section and resets.
+* Newton fails from some 30 mV of error on the mirror and pass gates, so
+* those hints and the core's base and diode nodes follow process and
+* temperature through hint_process and hint_dt (bandgap_hints.inc).
 .param hint_vls     = {min(hint_vin - 0.01, 2.45)}
-.param hint_temp    = 27
-.param hint_dt      = {hint_temp - 27}
-.param hint_process = {(vcore - 1.2) / 0.12}
 
-* bandgap: the shared part, and the core's emitter and start-up sense nodes,
-* which the regulator's operating point at the slow corner needs and which
-* stall the bandgap bench's at -40 C
+* bandgap: the shared part, then the core's emitter, base and diode nodes
+* and the start-up's sense nodes, which the regulator's operating point at
+* the slow corner needs and which stall the bandgap bench's at -40 C
 .include bandgap_hints.inc
 .nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
-
-* These replace the bandgap's own hints on the mirror gate and the last kick
-* node, which the bandgap bench keeps: with both replaced, one bgstart sample
-* at slow_cold failed its operating point.
-.nodeset v(xdut.xcore.xbandgap.pg)={hint_vin-1.019+0.00049*hint_dt+0.039*hint_process}
-+        v(xdut.xcore.xbandgap.pg_gate)={hint_vin-1.019+0.00049*hint_dt+0.039*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={hint_vin-0.125-0.00103*hint_dt-0.463*(hint_vin-1.6)-0.017*hint_process-0.010*hint_process*(hint_vin-1.6)}
+.nodeset v(xdut.xcore.xbandgap.xopen.na)={0.8068-0.001735*hint_dt-0.0056*hint_process}
++        v(xdut.xcore.xbandgap.xopen.nb)={0.8068-0.001735*hint_dt-0.0056*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xcore.nq2)={0.7516-0.00193*hint_dt-0.0055*hint_process}
++        v(xdut.xcore.xbandgap.xopen.iamp)={0.668-0.000768*hint_dt-0.0398*hint_process}
++        v(xdut.xcore.iea)={0.8568-0.000516*hint_dt-0.0384*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xstart.nk)={0.6932-0.000925*hint_dt-0.040*hint_process}
++        v(xdut.xcore.xbandgap.xopen.xstart.kc)={0.6131-0.000575*hint_dt+0.0272*(hint_vin-1.6)-0.0069*hint_process-0.0165*hint_process*(hint_vin-1.6)}
++        v(xdut.xcore.xbandgap.xopen.xstart.vc)={1.418-0.00166*hint_dt+0.0171*(hint_vin-1.6)-0.0685*hint_process-0.014*hint_process*(hint_vin-1.6)}
++        v(xdut.xcore.xbandgap.xopen.xstart.vcm)={0.6222-0.0008*hint_dt+0.0077*(hint_vin-1.6)-0.028*hint_process-0.0064*hint_process*(hint_vin-1.6)}
 
 * regulator path
 .nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600

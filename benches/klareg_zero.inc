@@ -4,6 +4,7 @@
 .ic v(xdut.xcore.clr)=0
 .ic v(xdut.xcore.clr_n)=0
 .ic v(xdut.xcore.ibt)=0
+.ic v(xdut.xcore.iea)=0
 .ic v(xdut.xcore.ipark)=0
 .ic v(xdut.xcore.pgate)=0
 .ic v(xdut.xcore.sel0)=0
@@ -20,6 +21,9 @@
 .ic v(xdut.xcore.vref)=0
 .ic v(xdut.xcore.xbandgap.pg)=0
 .ic v(xdut.xcore.xbandgap.pg_gate)=0
+.ic v(xdut.xcore.xbandgap.xopen.iamp)=0
+.ic v(xdut.xcore.xbandgap.xopen.na)=0
+.ic v(xdut.xcore.xbandgap.xopen.nb)=0
 .ic v(xdut.xcore.xbandgap.xopen.nt)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.lda)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.ldb)=0
@@ -27,6 +31,8 @@
 .ic v(xdut.xcore.xbandgap.xopen.xamp.tail)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.amp_s)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.e)=0
+.ic v(xdut.xcore.xbandgap.xopen.xcore.nq2)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.kc)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.kick1)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.kick2)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.kick3)=0
@@ -37,9 +43,12 @@
 .ic v(xdut.xcore.xbandgap.xopen.xstart.kick8)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.kick9)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.ninj)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.nk)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.nq)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.ns)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vc)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vcm)=0
 .ic v(xdut.xcore.xdomain.fbl)=0
 .ic v(xdut.xcore.xdomain.nbo)=0
 .ic v(xdut.xcore.xdomain.nbuf)=0
