@@ -18,10 +18,14 @@
 * the slow corner needs and which stall the bandgap bench's at -40 C
 .include bandgap_hints.inc
 .nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
+* With these three Newton fails at the fast corner and 85 C, and converges
+* without them.
+.if (hint_process < 0.5 || hint_temp < 60)
 .nodeset v(xdut.xcore.xbandgap.xopen.na)={0.8068-0.001735*hint_dt-0.0056*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.nb)={0.8068-0.001735*hint_dt-0.0056*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xcore.nq2)={0.7516-0.00193*hint_dt-0.0055*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.iamp)={0.668-0.000768*hint_dt-0.0398*hint_process}
+.endif
+.nodeset v(xdut.xcore.xbandgap.xopen.iamp)={0.668-0.000768*hint_dt-0.0398*hint_process}
 +        v(xdut.xcore.iea)={0.8568-0.000516*hint_dt-0.0384*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xstart.nk)={0.6932-0.000925*hint_dt-0.040*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xstart.kc)={0.6131-0.000575*hint_dt+0.0272*(hint_vin-1.6)-0.0069*hint_process-0.0165*hint_process*(hint_vin-1.6)}
