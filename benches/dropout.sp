@@ -38,7 +38,8 @@ rten  ten 0 1k
 rtrst trst_n 0 1k
 
 .control
-.include temperature_hints.inc
+* The sweep keeps the hints of 27 C: with those of -40 C its third point
+* failed at slow_cold.
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 set wr_singlescale
