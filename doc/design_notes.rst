@@ -780,42 +780,54 @@ The .ci/run of commit dc91ef0 used 217 minutes of CPU time in a clean
 clone, over the 3 hours within which a run on two cores fits CI's 120
 minutes. signoff sim of the vout bench alone took 97.5 CPU minutes, because
 480 of its 1,094 operating points fell back on gmin stepping at 7 to 15 s
-each, and the bgstart runs on the 10 us ramp took about 65 s each at
-slow_cold with their 20 ns step limit.
+each, and every bgstart run on the 10 us ramp took about 65 s at slow_cold,
+some 14 s of it in gmin stepping for the operating point and the rest in
+the transient with its 20 ns step.
 
-With every other hint set to its solution at slow_cold, -40 C, VIN 1.6 V and
-0.1 mA, Newton still failed from the shared hints on four nodes alone: the
-bandgap mirror gate, the pass gate, the driver gate and the last kick node,
-70 to 150 mV off. Those four hints now follow process and temperature,
-fitted within 6 mV over the 36 corner, supply, load and temperature points
-of the row's first mismatch sample. The corner's vcore stands for the
-process, and benches/temperature_hints.inc sets the run's temperature and
-resets the circuit. signoff sim of the vout bench then took 83.0 CPU
-minutes, with 288 runs on gmin stepping, 4 operating points failing against
-6, and no run in the high state against 6. The new mirror-gate and
-kick-node hints together made one slow_cold sample of the bandgap bench
-fail its operating point, so that bench keeps its own.
-
-At slow_cold and 85 C Newton still fails with all 70 hinted nodes at their
-solution, and converges from the solution of all 498 nodes of the project's
-own subcircuits, so the rppd string nodes and the core's wiring nodes
-matter there too.
+With every other hint set to its solution at slow_cold, -40 C, VIN 1.6 V
+and 0.1 mA, Newton still failed from the shared hints on four nodes alone:
+the bandgap mirror gate, the pass gate, the driver gate and the last kick
+node, 70 to 150 mV off. At slow_cold and 85 C it failed even with every
+hinted node at its solution, and converged once NA, NB, NQ2, IAMP, IEA and
+the start-up's sense nodes were hinted too. Those had been left unhinted
+because a fixed hint failed at -40 C. These hints, the bandgap amplifier's
+and the start-up's now follow process and temperature, fitted over the 36
+corner, supply, load and temperature points of the vout row (within 10 mV,
+the start-up's collector nodes within 48 mV). The corner's vcore stands for
+the process, and benches/temperature_hints.inc sets the run's temperature
+and resets the circuit. In the .ci/run below 32 of the 1,094 vout runs fell
+back on gmin stepping, and every operating point converged: vout_mismatch
+gave 1,080 values from 1.1793 to 1.2234 V, where 6 runs had failed and 6
+had settled in the high state. The bandgap bench converged by Newton in 39
+of its 42 runs against 6. With only the bandgap's mirror-gate and last
+kick-node hints changed, one of its slow_cold samples had failed its
+operating point. At fast_hot and 85 C the hints on NA, NB and NQ2 made all
+124 vout runs fall back on gmin stepping, although they lay within 3 mV of
+the solution, and Newton converged without all three, while slow_cold at 85
+C needs NQ2. An .if in the hints leaves them out at the fast corner above
+60 C. The base and diode hints stand in the regulator benches alone, like
+the emitter and sense hints. With the hints of -40 C the dropout sweep at
+slow_cold failed at its third point (2.58 V) after gmin and source
+stepping, and with those of 27 C every point converged and both dropout
+figures came out as before (0.2028 and 0.1852 V), so the dropout bench
+keeps the hints of 27 C.
 
 The bgstart bench now runs the 10 us ramp with the 100 ns step limit and
 the 1 nA current tolerance of the whole-circuit benches (note 4.13). Rerun
 in plain ngspice on the 42 run folders of the .ci/run of commit dc91ef0,
-every settling time agreed with the 20 ns runs within 0.05 us, every
-branch current to the printed digits, and every VREF peak within 0.7 mV,
-lower with the coarser step. The mismatch samples took about 26 s against
-65 s. With the tolerance the 1 ms ramp at slow_cold, VIN 3.6 V peaks
-0.26 mV lower (0.6206 V). A step limit of 200 ns on the 1 ms ramp halved
-those runs but read that peak 1.7 mV low, and was not kept.
+every settling time agreed with the 20 ns runs within 0.05 us, every branch
+current to the printed digits, and every VREF peak within 0.7 mV, lower
+with the coarser step. With the tolerance the 1 ms ramp at slow_cold, VIN
+3.6 V peaks 0.26 mV lower (0.6206 V). A step limit of 200 ns on the 1 ms
+ramp halved those runs but read that peak 1.7 mV low, and was not kept.
 
-The .ci/run of commit bedc501, with both changes, used 170 minutes of CPU
-time and 24 minutes 18 seconds of wall time. Every row figure agrees with
-that of commit dc91ef0 within 0.03%, the bandgap start-up times within
-0.05 us and bg_slow_ramp_peak within 0.26 mV, and vout_mismatch gave a value
-in 1,076 runs against 1,068.
+The .ci/run of commit c946e7c, with these changes, used 125 minutes of CPU
+time and 18 minutes 44 seconds of wall time. Every row figure agrees with
+that of commit dc91ef0 within 0.03%, the bandgap start-up times within 0.05
+us and bg_slow_ramp_peak within 0.26 mV. Two clean-clone CI runs of one set
+of benches (commits c364269 and 838607e, between which only documents
+changed) used 168 and 188 CPU minutes, so the figure varies by about 10%
+between runs on this machine.
 
 5. Layout
 =========

@@ -112,7 +112,7 @@ will.
        the drift of VOUT printed, and faults aimed at short benches.
      - README (run time per bench and per run, and the CPU time that
        .ci/run prints, listed as run_time), iq bench (vout_drift): 47.2 uA
-       at typical in the .ci/runs of 8bccfd2, 0ca8d3c and bedc501.
+       at typical in the .ci/runs of 8bccfd2, 0ca8d3c and c946e7c.
    * - R11
      - The noise budget left out the gain of R3/R1 on the amplifier's and
        R1's noise, so VOUT noise is near 140 uVrms, not 60.
@@ -212,7 +212,7 @@ or run that covers each case. Rows that are still missed stand in
        the area, a bg_amp pair of 3,080 um² a side, an R3 trim segment that
        centres VREF, and an ldo_ea tail of 22.5 uA for a gain of 88 to 139.
      - vout_corners (met at every corner) and vout_mismatch on the extracted
-       core, whose converged runs lie from 1.1793 to 1.2234 V. The split of
+       core, met in all 1,080 runs from 1.1793 to 1.2234 V. The split of
        sigma by group was rerun on the schematic core (make split, design
        notes section 4.10): the npn array gives 5.3 mV, every other group
        1.7 mV or less.
@@ -225,12 +225,12 @@ or run that covers each case. Rows that are still missed stand in
        out by string_hints.tcl), the transient fallback switched off in
        every bench, the dummy ring left out of the simulated core as LVS
        leaves it out, a dropout sweep that ends at 1.3 V, a 0.1 pS shunt
-       on every node in the vout bench, and four hints that follow process
-       and temperature (design notes 4.15).
+       on every node in the vout bench, and hints that follow process and
+       temperature (design notes 4.15).
      - vout_corners, psr, phase_margin and dropout give a value at every
-       corner. In the .ci/run of commit bedc501 4 of the 1,080 vout_mismatch
-       runs, all at -40 C and VIN 3.6 V, still fail their operating point,
-       at once and without a time-out (op_convergence, run_time).
+       corner, and vout_mismatch in all 1,080 runs in the .ci/run of
+       commit c946e7c; a run whose operating point failed would stop at once,
+       without a time-out (op_convergence, run_time).
    * - C3
      - The 2 MOhm feed set VLS by its load, 13 mV under its 3.0 V limit at
        ss, -40 C and 3.6 V.

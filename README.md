@@ -44,7 +44,7 @@ tied to VSS in the top cell, so no test path can open.
 ## 2. Results by corner
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit bedc501, whose `signoff run signoff/klareg.toml` simulated bg_core
+commit c946e7c, whose `signoff run signoff/klareg.toml` simulated bg_core
 from its drawn layout and every other block from its schematic with
 estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`. Every start-up transient begins from all nodes
@@ -59,10 +59,11 @@ dash marks a corner where the row does not run.
 |---|---|---|---|---|---|
 | vout_typical | 1.164 to 1.236 V | 1.204 | - | - | 0.0319 |
 | vout_corners | 1.164 to 1.236 V | 1.204 | 1.207 | 1.19 | 0.0256 |
+| vout_mismatch | 1.164 to 1.236 V | 1.184 | 1.223 | 1.179 | 0.0126 |
 | dropout | at most 0.3 V | - | 0.2028 | - | 0.0972 |
 | phase_margin | at least 50 deg | 74.05 | 71.99 | 78.15 | 22 |
-| psr | at least 40 dB | 47.9 | 46.38 | 49.5 | 6.38 |
-| undershoot | at most 0.04 V | 0.006496 | 0.005894 | 0.007126 | 0.0329 |
+| psr | at least 40 dB | 47.9 | 46.39 | 49.5 | 6.39 |
+| undershoot | at most 0.04 V | 0.006497 | 0.005894 | 0.007126 | 0.0329 |
 | startup | at most 200 us | 125 | 131.1 | 119.7 | 68.9 |
 | iq | at most 60 uA | 47.22 | - | - | 12.8 |
 | noise (stretch) | at most 60 uV | 204.5 | 193.3 | 210.5 | -150 |
@@ -80,35 +81,33 @@ dash marks a corner where the row does not run.
 | startup_preset_settled | at least 1 count | 1 | 1 | 1 | 0 |
 
 The second table gives the rows where some runs gave no figure. All of
-them are own rows of the project except vout_mismatch.
+them are own rows of the project.
 
 | Row | Limit | Figures where measured | Runs without a figure |
 |-----|-------|------------------------|-----------------------|
-| vout_mismatch | 1.164 to 1.236 V | 1.1793 to 1.2234 V in 1,076 runs; none in the high state | 4 of 1,080, operating point, all at -40 C and VIN 3.6 V |
 | supply_vout_peak | at most 1.32 V | 1.197 to 1.210 V in the 5 runs that finished, all at VIN 1.6 V | 7 of 12, transients stopped |
 | supply_vref_peak | at most 0.65 V | 0.621 to 0.6501 V in the same 5 runs (0.6501 V at fast_hot, VIN 1.6 V); 0.660 and 0.676 V before the stop at fast_hot and slow_cold, VIN 3.6 V (.ci/run of 7e49fff) | as above |
 | supply_recovery | at most 200 us | 109.9 us at fast_hot and 121.3 us at slow_cold, VIN 1.6 V | 4 of 6 |
 | supply_well_forward | at most 0 V | 0.266 to 0.279 V in the same 5 runs, from the tap in the dip to 0.3 V | as for supply_vout_peak |
 | device_gate, device_vce, device_reverse_vbe | 3.3, 1.6 and 1.0 V | none judged; up to the stop devices.tcl reads 3.60 V on the first kick device, 1.03 V of VCE and 0.004 V of reverse VBE | both runs, transient stopped at 1.301 ms |
 
-Where the operating point converges to the working state, the untrimmed
-accuracy holds with 12 mV of margin or more over every mismatch sample,
-corner, supply, load and temperature. The runs without a figure fail on the
-solver. In four mismatch samples at -40 C and VIN 3.6 V gmin and source
-stepping fail to converge (design notes 4.11 and 4.15). The whole-circuit
-transients stop with "timestep too small" in the npn13G2 units, mostly on
-the return of the supply from the 1 ms dip at VIN 3.6 V, with the schematic
-core as well as the drawn one (design notes 4.6 and 4.13). The start-up
-overshoot of VREF is over its limit at fast_hot (0.1 mV at VIN 1.6 V) and
-at VIN 3.6 V before those runs stop (design notes 1.18). Before the core
-starts on a ramp to 3.6 V, the first kick device of the start-up sees the
-whole VIN across its gate, and the bandgap amplifier's pair and the VREF
-mirror legs up to 3.45 V between gate and drain (design notes 1.20 and
-1.22). The tap stands 0.27 to 0.28 V above the test-mux wells in the dip to
-0.3 V (design notes 3.9). Three of the 30 mismatch samples of the bandgap
-start-up settle after more than 100 us (design notes 1.17). The noise row
-is a stretch goal, printed and gating nothing. The bandgap dominates the
-noise, and the VREF low-pass that would meet it is not built.
+The untrimmed accuracy holds with 12 mV of margin or more over every
+mismatch sample, corner, supply, load and temperature, and every one of the
+1,080 operating points converges to the working state (design notes 4.15).
+The runs without a figure fail on the solver: the whole-circuit transients
+stop with "timestep too small" in the npn13G2 units, mostly on the return
+of the supply from the 1 ms dip at VIN 3.6 V, with the schematic core as
+well as the drawn one (design notes 4.6 and 4.13). The start-up overshoot
+of VREF is over its limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6
+V before those runs stop (design notes 1.18). Before the core starts on a
+ramp to 3.6 V, the first kick device of the start-up sees the whole VIN
+across its gate, and the bandgap amplifier's pair and the VREF mirror legs
+up to 3.45 V between gate and drain (design notes 1.20 and 1.22). The tap
+stands 0.27 to 0.28 V above the test-mux wells in the dip to 0.3 V (design
+notes 3.9). Three of the 30 mismatch samples of the bandgap start-up settle
+after more than 100 us (design notes 1.17). The noise row is a stretch
+goal, printed and gating nothing. The bandgap dominates the noise, and the
+VREF low-pass that would meet it is not built.
 
 The drawn core signs off on its own in `signoff run signoff/bg_core.toml`
 (SIGNOFF PASS in the same clean clone): the kit's DRC deck finds nothing,
@@ -167,27 +166,27 @@ signed off.
 
 One vout run whose operating point converges by Newton from the hints takes
 about 2 s in ngspice, and one that needs dynamic gmin stepping 7 to 15 s.
-In the run of the table below 288 of the 1,094 vout runs needed gmin
-stepping, most of them at slow_cold and 85 C and at fast_hot and VIN 3.6 V
-(design notes 4.15). The table gives the wall time of each bench in the
-`.ci/run` of commit bedc501 in a clean clone on eight cores, from the first
-deck written to the last log closed, with the benches sharing the cores.
+In the run of the table below 32 of the 1,094 vout runs needed gmin
+stepping (design notes 4.15). The table gives the wall time of each bench
+in the `.ci/run` of commit c946e7c in a clean clone on eight cores, from the
+first deck written to the last log closed, with the benches sharing the
+cores.
 
 | Bench | Runs | Wall time |
 |-------|------|-----------|
-| vout | 1,094 | 10.8 min |
-| supply | 12 | 6.9 min |
-| iq | 1 | 4.2 min |
-| bgstart (30 mismatch runs and 6 runs with a 1 ms ramp) | 42 | 3.7 min |
-| devices | 2 | 2.5 min |
-| step | 3 | 1.7 min |
-| dropout | 2 | 1.6 min |
-| startup | 3 | 1.4 min |
-| loop, psr, bgloop, noise | 18 | 0.9 min or less each |
+| vout | 1,094 | 5.7 min |
+| supply | 12 | 7.4 min |
+| iq | 1 | 4.5 min |
+| bgstart (30 mismatch runs and 6 runs with a 1 ms ramp) | 42 | 3.0 min |
+| devices | 2 | 2.6 min |
+| step | 3 | 1.8 min |
+| dropout | 2 | 1.2 min |
+| startup | 3 | 1.2 min |
+| loop, psr, bgloop, noise | 18 | 0.5 min or less each |
 | planted fault startup_cut (bgstart at every corner) | 6 | 0.7 min |
 
-The spec check of klareg.toml took 22 minutes (1,324 s), and the whole of
-`.ci/run` 24 minutes 18 seconds of wall time and 170 minutes of CPU time
+The spec check of klareg.toml took 16 minutes (985 s), and the whole of
+`.ci/run` 18 minutes 44 seconds of wall time and 125 minutes of CPU time
 (user plus system, summed over every process), which `.ci/run` prints at
 its end. A run on two cores must stay within CI's 120 minutes, so the CPU
 time is held under 3 hours. Seven supply runs and both devices runs stop
