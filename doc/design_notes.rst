@@ -536,9 +536,10 @@ solver then starts from an inconsistent state. The hints are now one shared
 file, benches/klareg_hints.inc, that covers every node setting a branch
 current or a loop state, with its values given as functions of the bench's
 supply and load. Nodes at a base-emitter voltage move by about 0.1 V over
-temperature and stay unhinted. Four of the hints also follow process and
-temperature (note 4.15). Where Newton still fails from the hints, gmin
-stepping finishes the job.
+temperature, so a fixed hint on them failed at -40 C. The mirror, pass and
+driver gates, the bandgap amplifier, the start-up and the core's base and
+diode nodes now follow process and temperature (note 4.15). Where Newton
+still fails from the hints, gmin stepping finishes the job.
 
 4.5 Dummy npn units made the operating point singular
 -----------------------------------------------------
@@ -789,28 +790,28 @@ and 0.1 mA, Newton still failed from the shared hints on four nodes alone:
 the bandgap mirror gate, the pass gate, the driver gate and the last kick
 node, 70 to 150 mV off. At slow_cold and 85 C it failed even with every
 hinted node at its solution, and converged once NA, NB, NQ2, IAMP, IEA and
-the start-up's sense nodes were hinted too. Those had been left unhinted
-because a fixed hint failed at -40 C. These hints, the bandgap amplifier's
-and the start-up's now follow process and temperature, fitted over the 36
-corner, supply, load and temperature points of the vout row (within 10 mV,
-the start-up's collector nodes within 48 mV). The corner's vcore stands for
-the process, and benches/temperature_hints.inc sets the run's temperature
-and resets the circuit. In the .ci/run below 32 of the 1,094 vout runs fell
-back on gmin stepping, and every operating point converged: vout_mismatch
-gave 1,080 values from 1.1793 to 1.2234 V, where 6 runs had failed and 6
-had settled in the high state. The bandgap bench converged by Newton in 39
-of its 42 runs against 6. With only the bandgap's mirror-gate and last
-kick-node hints changed, one of its slow_cold samples had failed its
-operating point. At fast_hot and 85 C the hints on NA, NB and NQ2 made all
-124 vout runs fall back on gmin stepping, although they lay within 3 mV of
-the solution, and Newton converged without all three, while slow_cold at 85
-C needs NQ2. An .if in the hints leaves them out at the fast corner above
-60 C. The base and diode hints stand in the regulator benches alone, like
-the emitter and sense hints. With the hints of -40 C the dropout sweep at
-slow_cold failed at its third point (2.58 V) after gmin and source
-stepping, and with those of 27 C every point converged and both dropout
-figures came out as before (0.2028 and 0.1852 V), so the dropout bench
-keeps the hints of 27 C.
+the start-up's sink and cascode nodes were hinted too. Those had been left
+unhinted because a fixed hint failed at -40 C. These hints, the bandgap
+amplifier's and the start-up's now follow process and temperature, fitted
+over the 36 corner, supply, load and temperature points of the vout row
+(within 11 mV, the start-up's cascode nodes within 48 mV). The corner's
+vcore stands for the process, and benches/temperature_hints.inc sets the
+run's temperature and resets the circuit. In the .ci/run below 32 of the
+1,094 vout runs fell back on gmin stepping, and every operating point
+converged: vout_mismatch gave 1,080 values from 1.1793 to 1.2234 V, where 6
+runs had failed and 6 had settled in the high state. The bandgap bench
+converged by Newton in 39 of its 42 runs against 6. With only the bandgap's
+mirror-gate and last kick-node hints changed, one of its slow_cold samples
+had failed its operating point. At fast_hot and 85 C the hints on NA, NB
+and NQ2 made all 124 vout runs fall back on gmin stepping, although they
+lay within 3 mV of the solution, and Newton converged without all three,
+while slow_cold at 85 C needs NQ2. An .if in the hints leaves them out at
+the fast corner above 60 C. The base and diode hints stand in the regulator
+benches alone, like the emitter and sense hints. With the hints of -40 C
+the dropout sweep at slow_cold failed at its third point (2.58 V) after
+gmin and source stepping, and with those of 27 C every point converged and
+both dropout figures came out as before (0.2028 and 0.1852 V), so the
+dropout bench keeps the hints of 27 C.
 
 The bgstart bench now runs the 10 us ramp with the 100 ns step limit and
 the 1 nA current tolerance of the whole-circuit benches (note 4.13). Rerun
@@ -822,12 +823,12 @@ with the coarser step. With the tolerance the 1 ms ramp at slow_cold, VIN
 ramp halved those runs but read that peak 1.7 mV low, and was not kept.
 
 The .ci/run of commit c946e7c, with these changes, used 125 minutes of CPU
-time and 18 minutes 44 seconds of wall time. Every row figure agrees with
-that of commit dc91ef0 within 0.03%, the bandgap start-up times within 0.05
-us and bg_slow_ramp_peak within 0.26 mV. Two clean-clone CI runs of one set
-of benches (commits c364269 and 838607e, between which only documents
-changed) used 168 and 188 CPU minutes, so the figure varies by about 10%
-between runs on this machine.
+time and 18 minutes 44 seconds of wall time. Every other row figure agrees
+with that of commit dc91ef0 within 0.03%, the bandgap start-up times within
+0.05 us and bg_slow_ramp_peak within 0.26 mV. Two clean-clone CI runs of
+one set of benches (commits c364269 and 838607e, between which only
+documents changed) used 168 and 188 CPU minutes, so the figure varies by
+about 10% between runs on this machine.
 
 5. Layout
 =========

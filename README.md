@@ -98,8 +98,8 @@ The runs without a figure fail on the solver: the whole-circuit transients
 stop with "timestep too small" in the npn13G2 units, mostly on the return
 of the supply from the 1 ms dip at VIN 3.6 V, with the schematic core as
 well as the drawn one (design notes 4.6 and 4.13). The start-up overshoot
-of VREF is over its limit at fast_hot (0.1 mV at VIN 1.6 V) and at VIN 3.6
-V before those runs stop (design notes 1.18). Before the core starts on a
+of VREF is over its limit at fast_hot (0.1 mV at VIN 1.6 V) and at
+VIN 3.6 V before those runs stop (design notes 1.18). Before the core starts on a
 ramp to 3.6 V, the first kick device of the start-up sees the whole VIN
 across its gate, and the bandgap amplifier's pair and the VREF mirror legs
 up to 3.45 V between gate and drain (design notes 1.20 and 1.22). The tap
