@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart supply
 TYPICAL  := build/typical
 
-.PHONY: all netlist layout bench crossings split test signoff tcltest clean
+.PHONY: all netlist layout bench crossings split plots test signoff tcltest clean
 
 all: netlist
 
@@ -123,6 +123,17 @@ split: netlist layout
 	    grep mismatch build/split/$$group.log || status=1; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Drawn from the data of the last signoff run of klareg.toml. CI writes them
+# under build/ to show that they can be made; the datasheet's copies in
+# doc/plots come from the CI run that its figures name.
+PLOTS ?= doc/plots
+
+plots:
+	tclsh doc/plots.tcl build/signoff/klareg/spec $(PLOTS) build/plots_data
 
 # ------------------------------------------------------------------------------
 # Tests

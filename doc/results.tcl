@@ -114,12 +114,85 @@ proc results::table {path limits} {
     return [join $lines "\n"]
 }
 
+# Every figure of each row at each corner, as an RST list-table of the
+# lowest, the median and the highest
+proc results::characteristics {path limits} {
+    variable corners
+    set values [dict create]
+    set units [dict create]
+    foreach {row corner value unit} [read_values $path $limits] {
+        dict lappend values [list $row $corner] $value
+        dict set units $row $unit
+    }
+
+    set lines [list ".. list-table::" "   :header-rows: 1" "" \
+                   "   * - Row" "     - Limit" "     - Corner" "     - Runs" \
+                   "     - Min" "     - Typ" "     - Max" "     - Unit"]
+    dict for {row entry} $limits {
+        set low [dict get $entry min]
+        set high [dict get $entry max]
+        set limit [expr {$low ne "" && $high ne "" ? "$low to $high" : ($low ne "" ? "min $low" : "max $high")}]
+        if {[dict get $entry stretch]} {
+            append limit " (stretch)"
+        }
+        set first 1
+        foreach corner $corners {
+            if {![dict exists $values [list $row $corner]]} {
+                continue
+            }
+            set sorted [lsort -real [dict get $values [list $row $corner]]]
+            set count [llength $sorted]
+            set middle [expr {$count % 2 ? [lindex $sorted [expr {$count / 2}]]
+                              : 0.5 * ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]])}]
+            lappend lines [string trimright "   * - [expr {$first ? $row : {}}]"] [string trimright "     - [expr {$first ? $limit : {}}]"] \
+                "     - $corner" "     - $count" "     - [format %.4g [lindex $sorted 0]]" \
+                "     - [format %.4g $middle]" "     - [format %.4g [lindex $sorted end]]" \
+                "     - [dict get $units $row]"
+            set first 0
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Row, corner, value and unit of every numeric figure
+proc results::read_values {path limits} {
+    if {![file readable $path]} {
+        error "no values $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the header of a values file"
+    }
+    set result {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: '$line' has [llength $fields] fields"
+        }
+        lassign $fields row where value unit netlist
+        if {![dict exists $limits $row]} {
+            error "$path: row $row has no limits"
+        }
+        if {[string is double -strict $value]} {
+            lappend result $row [lindex $where 0] $value $unit
+        }
+    }
+    return $result
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command table
+    if {[lindex $argv 0] eq "--characteristics"} {
+        set command characteristics
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh results.tcl VALUES.csv CONFIG.toml..."
+        puts stderr "usage: tclsh results.tcl ?--characteristics? VALUES.csv CONFIG.toml..."
         exit 2
     }
-    if {[catch {puts [results::table [lindex $argv 0] [results::limits [lrange $argv 1 end]]]} message]} {
+    if {[catch {puts [results::$command [lindex $argv 0] [results::limits [lrange $argv 1 end]]]} message]} {
         puts stderr "results.tcl: $message"
         exit 1
     }

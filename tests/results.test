@@ -70,5 +70,29 @@ test table-missing "a missing file fails" -body {
     results::table $scratch/none.csv {}
 } -returnCodes error -match glob -result "no values *"
 
+test characteristics-known "lowest, median and highest at each corner, in any order" -body {
+    write_file $scratch/spread.csv "row,where,value,unit,netlist
+window,typical a=1,1.5,V,schematic
+window,typical a=2,1.1,V,schematic
+window,typical a=3,1.9,V,schematic
+window,slow_cold a=1,1.8,V,schematic
+window,slow_cold a=2,1.2,V,schematic
+window,slow_cold a=3,1.3,V,schematic
+window,slow_cold a=4,1.6,V,schematic
+window,fast_hot a=1,none,V,schematic
+"
+    set text [results::characteristics $scratch/spread.csv [results::limits $scratch/rows.toml]]
+    lrange [split $text "\n"] 11 end
+} -result {{   * - window} {     - 1.0 to 2.0} {     - typical} {     - 3} {     - 1.1} {     - 1.5} {     - 1.9} {     - V} {   * -} {     -} {     - slow_cold} {     - 4} {     - 1.2} {     - 1.45} {     - 1.8} {     - V}}
+
+test characteristics-garbled "a line with a missing field fails" -body {
+    write_file $scratch/short.csv "row,where,value,unit,netlist\nwindow,typical,1.5,V\n"
+    results::characteristics $scratch/short.csv [results::limits $scratch/rows.toml]
+} -returnCodes error -match glob -result "*has 4 fields"
+
+test characteristics-missing "a missing file fails" -body {
+    results::characteristics $scratch/none.csv {}
+} -returnCodes error -match glob -result "no values *"
+
 file delete -force $scratch
 cleanupTests
