@@ -101,8 +101,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "decoder.tcl: $message"
         exit 1
     }
-    foreach line [split $log \n] {
-        if {[string match FAIL* $line]} {
+
+    # The log less its counts, which follow once read
+    foreach line [split [string trimright $log] \n] {
+        if {![regexp {^\w+\s*=} $line] && $line ne $decoder::closing} {
             puts $line
         }
     }

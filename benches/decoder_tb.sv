@@ -193,6 +193,17 @@ module decoder_tb;
         return by_clear ? "CLR_N" : "TRST_N";
     endfunction
 
+    // Checks and failures of each group, for the log
+    int tallied_checks   = 0;
+    int tallied_failures = 0;
+
+    task automatic tally(input string group);
+        $display("%-28s %5d checks, %4d failures", {group, ":"},
+                 checks - tallied_checks, failures - tallied_failures);
+        tallied_checks   = checks;
+        tallied_failures = failures;
+    endtask
+
     // ==========================================================================
     // Sequence
     // ==========================================================================
@@ -223,11 +234,13 @@ module decoder_tb;
         first_trst_n = 1'b1;
         armed        = 1'b1;
         idle(2);
+        tally("power-up resets");
 
         // pad nodes that can be told apart
         check(IBIAS > 0.0 && vref > 0.1 && tap > 0.1 &&
               (vref - tap) ** 2 > 1.0e-4 && (vref - VPARK) ** 2 > 1.0e-4 && (tap - VPARK) ** 2 > 1.0e-4,
               $sformatf("pad nodes too close: VPARK %.4f, VREF %.4f, tap %.4f V", VPARK, vref, tap));
+        tally("pad nodes");
 
         // valid frames, from normal mode and from every open path
         for (int from = -1; from < 4; from++) begin
@@ -240,6 +253,7 @@ module decoder_tb;
                 check_path(opened(to[1:0]), $sformatf("select %0d, three idle cycles later", to));
             end
         end
+        tally("valid frames");
 
         // wrong lengths, each ending in a valid frame's bits. After select 2
         // the register already holds bit 23 of a valid frame, so 23 bits
@@ -254,6 +268,7 @@ module decoder_tb;
             end
             refuse({40'd0, frame_of(2'd1)}, count, $sformatf("%0d bits in normal mode", count));
         end
+        tally("wrong lengths");
 
         // every single-bit error of the key
         for (int bit_index = 8; bit_index < 24; bit_index++) begin
@@ -263,6 +278,7 @@ module decoder_tb;
                 refuse(bits, 24, $sformatf("key bit %0d flipped, select %0d", bit_index - 8, to));
             end
         end
+        tally("key errors");
 
         // nonzero reserved and trim fields
         for (int field = 1; field < 64; field++) begin
@@ -271,6 +287,7 @@ module decoder_tb;
             bits = frame_of(select) | (24'(field) << 2);
             refuse(bits, 24, $sformatf("reserved and trim %06b", field[5:0]));
         end
+        tally("reserved and trim fields");
 
         // frames cut by a reset, after every number of bits and between TEN
         // falling and the apply edge
@@ -294,6 +311,7 @@ module decoder_tb;
                 check_pad(4'b0000, $sformatf("rest of the frame cut by %s after %0d bits", reset_name(by_clear), cut));
             end
         end
+        tally("frames cut by a reset");
 
         // resets from every open path, with TCK low and high, held through a
         // whole valid frame
@@ -320,6 +338,7 @@ module decoder_tb;
                 end
             end
         end
+        tally("resets from open paths");
 
         // random frames, each refused after a valid one: flipped key or
         // field bits, a length off 24, or random bits
@@ -347,6 +366,7 @@ module decoder_tb;
             refuse(count == 24 ? {40'd0, bits} : long, count,
                    $sformatf("random frame %0d (%0d bits, %06h)", trial, count, bits));
         end
+        tally("random frames");
 
         // figures
         $display("failures = %0d", failures);
