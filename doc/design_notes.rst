@@ -936,3 +936,129 @@ too: four of the ten start-up runs stop in the npn array. The operating
 points with ss MOS against bcs passives, which had failed when the
 crossings were first run, now converge. The case stays listed as crossings
 in the pending list.
+
+
+7. Test-mode decoder
+====================
+
+The decoder (tm_decoder) is the SystemVerilog block on VDDC that opens one
+test path at a time through PATH[3:0], one select line for each level
+shifter of the test mux. Its ports are kept in their order, because the
+testmode bench connects them through d_cosim, which maps ports by position.
+
+7.1 Frame
+---------
+
+A frame is shifted most significant bit first on TDI while TEN is high, and
+is applied on the first rising TCK edge after TEN falls. It opens its path
+only if exactly 24 bits were shifted and its fields hold the values below.
+Any other frame closes every path, and so do TRST_N and CLR_N, both
+asynchronous and active low. The bit count saturates at 25, so no longer
+frame can wrap round to 24. The table below gives the fields.
+
+=====  ========  ==================================================
+Bits   Field     Value
+=====  ========  ==================================================
+23:8   key       16'h5AC3
+7:6    reserved  0
+5:2    trim      0
+1:0    select    0 park, 1 VREF, 2 divider tap, 3 bias current
+=====  ========  ==================================================
+
+7.2 Bench
+---------
+
+The decoder bench runs in Icarus (benches/decoder_tb.sv, started by
+decoder.tcl). It drives TCK at 25 MHz and moves TDI and TEN on the falling
+edge, as the tester does, and reads ATEST from the test-pad view of the
+real-number model. The model runs at VIN 1.0 V, in dropout, with VPARK set
+to 0.45 V, so that park (0.45 V), VREF (0.6 V) and the tap (0.5 V) can be
+told apart on the pad. Once the decoder is first reset, a monitor counts a
+failure for every unknown (X or Z) value of PATH, for more than one open
+path, and for any change other than on an apply edge or as a reset is
+asserted. The random frames come from a fixed seed. The table below gives
+the groups of checks and their counts in signoff sim of the decoder bench
+on commit f2d65e0, which gave 6,981 checks and no failure in 0.7 s. The
+counts include the monitor's three comparisons at each change of PATH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 85 15
+
+   * - Group
+     - Checks
+   * - reset at power-up by CLR_N alone and by TRST_N alone, and a valid frame while CLR_N is low
+     - 5
+   * - the pad's nodes apart from one another
+     - 1
+   * - valid frames of each select, from normal mode and from each open path, held through three idle cycles
+     - 212
+   * - frames of 1 to 64 bits (15 lengths, 23 and 25 among them), each ending in a valid frame's bits
+     - 765
+   * - every single-bit error of the key, with each select
+     - 768
+   * - every nonzero value of the reserved and trim bits
+     - 756
+   * - frames cut by TRST_N or CLR_N after 1 to 24 bits, or between TEN falling and the apply edge
+     - 650
+   * - TRST_N and CLR_N from each open path, with TCK low and high, held through a valid frame
+     - 224
+   * - 300 random frames, each after a valid one: one to three flipped key or field bits, a length other than 24, or random bits
+     - 3,600
+
+The bench was also run on scratch copies of the decoder. With the PATH
+register left without a reset it gave 125 failures, the first at the
+power-up check with PATH at xxxx. With the planted fault partial_key, which
+compares only the upper byte of the key, it gave 98 failures, among key
+errors and random frames. Copies without the length check, without the
+reserved or the trim check, without either reset, with a synchronous reset,
+or with a bit count that wraps at 32 each failed it too.
+
+7.3 Flow
+--------
+
+flow/run.tcl takes the decoder through the stock OpenROAD flow (platform
+ihp-sg13g2, sg13g2 standard cells) with its own configuration and SDC, and
+then times the routed database with one Liberty corner loaded in each
+openroad session. The flow repairs with both corners loaded. The flow's
+extraction rules are nominal, so the timing scales the extracted R and C by
+1.11 at the slow corner and by 0.89 at the fast one. The flow's `make lvs`
+fails as installed and is not run, and the GDS is not checked by KLayout's
+DRC deck. The table below gives the settings.
+
+=======================  ================================================
+Setting                  Value
+=======================  ================================================
+TCK                      40 ns, uncertainty 0.2 ns (setup), 0.05 ns (hold)
+derate                   5%, early and late, on cell and net delays
+inputs                   sg13g2_buf_4 drive, 5 ns plus or minus 5 ns after
+                         the falling TCK edge (TDI, TEN, TRST_N, CLR_N)
+outputs                  20 fF, settled within one TCK period
+slow corner              1.08 V, 125 C, R and C times 1.11
+fast corner              1.32 V, -40 C, R and C times 0.89
+repair margins           0.1 ns, setup and hold
+die and core             140 by 140 um, core 100 by 100 um
+=======================  ================================================
+
+CLR_N comes from the detector of tm_domain and is not related to TCK. While
+it is asserted TEN is low, so every register's next state is its reset
+state and a release near a TCK edge changes nothing. It is still given the
+tester's input budget, so that recovery and removal are timed. The table
+below gives the results of signoff sim of the flow bench on commit f2d65e0,
+which took 55 s of wall time and 67 s of CPU time (two threads in the flow,
+one in the timing).
+
+=============================================  ==========  ==========
+Figure                                         slow        fast
+=============================================  ==========  ==========
+setup slack, TEN to frame[19]                  13.507 ns   14.270 ns
+recovery slack, CLR_N to PATH[2]               13.686 ns   14.345 ns
+hold slack, PATH[1] to itself                  0.381 ns    0.130 ns
+removal slack, TRST_N to frame[9]              15.174 ns   15.035 ns
+=============================================  ==========  ==========
+
+The setup slack is set by the inputs' launch on the falling edge, which
+leaves them 15 ns of the period. Detailed routing ended with no violation
+and check_antennas found no violating pin. The block has 139 cells (34
+registers, 15 clock buffers and inverters and 16 repair buffers) at 30%
+utilization of the core.
