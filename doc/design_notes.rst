@@ -936,3 +936,227 @@ too: four of the ten start-up runs stop in the npn array. The operating
 points with ss MOS against bcs passives, which had failed when the
 crossings were first run, now converge. The case stays listed as crossings
 in the pending list.
+
+
+7. Model
+========
+
+The real-number model (model/klareg_model.sv) gives VOUT, VREF and the
+divider tap from VIN, ILOAD and temperature, and the ATEST view of the four
+test paths. Its parameters are fitted by the model bench from block runs at
+the corner it runs at, so the model stands for that corner. The bench then
+runs the model in Icarus and the whole circuit on transistors at the same 27
+points, VIN 1.6, 2.5 and 3.6 V, ILOAD 0.1, 1 and 10 mA and -40, 27 and 85 C,
+and prints the largest VOUT difference as model.vout_error (row model_error,
+at most 3 mV).
+
+7.1 Form
+--------
+
+VOUT is the lower of the regulated level and the supply less the drop across
+the fully-on pass device:
+
+.. code-block:: none
+
+   VOUT = min(D (VREF + VOS(T) + KV(T) (VIN - 2.5 V) - KI(T) sqrt(ILOAD)),
+              VIN - ILOAD RON (1 + TCR (T - 27 C)))
+   VREF = VREF(T) + KB (VIN - 2.5 V)
+   TAP  = VOUT / D
+
+D is the divider gain. VOS, KV and KI are the offset, line and load terms of
+the error at the amplifier input. VREF(T), VOS, KV and KI are quadratics
+through their values at -40, 27 and 85 C. In normal mode ATEST reads 0 V and
+0 A. The four selects give VPARK, VREF and the tap as a voltage and IBIAS as
+a current.
+
+The plan's form, 2 VREF (1 + a ILOAD + b VIN), was changed in two places. A
+load term linear in ILOAD left up to 1.06 mV of residual in a least-squares
+fit of the regulator path at one temperature, against 0.31 mV for a term in
+sqrt(ILOAD), because the driver NMOS sets the pass current with a square law
+(scratch fit of the regulator path at typical). The amplifier offset, about
+4 mV on VOUT at 27 C, has a term of its own. Carried by the VIN term it
+would have given a line term of about 1.6 mV/V on VOUT, against the
+0.26 mV/V that the path shows.
+
+7.2 Parameters
+--------------
+
+Every parameter comes from one of three block runs at the run's corner, each
+a single ngspice session that steps through its points with alterparam and
+reset. The table below gives the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Points
+   * - Bandgap
+     - bandgap with the loads of the bandgap benches and its own hints, IBT
+       held at 0.5 V as the tester holds ATEST
+     - -40, 27 and 85 C at VIN 1.6, 2.5 and 3.6 V
+   * - Regulator path
+     - ldo_ea, ldo_driver and ldo_pass in their own loop, VREF and IEA from
+       ideal sources at the bandgap run's values for the same point, with
+       the supply resistance, bond wire, capacitor and load of the vout bench
+     - the 27 grid points
+   * - Dropout
+     - the regulator path at VIN 1.4 V and 10 mA, VREF set to
+       (VIN + 0.2 V) / D so that the loop saturates
+     - -40, 27 and 85 C
+
+The parameters are obtained as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Obtained from
+   * - VREF_COLD, VREF_ROOM, VREF_HOT
+     - VREF at VIN 2.5 V
+     - bandgap run, a line in VIN fitted at each temperature
+   * - VREF_LINE
+     - VIN term of VREF (KB)
+     - mean slope of those three lines
+   * - DIVIDER
+     - divider gain D
+     - regulator path, mean of VOUT/FB over the 27 points
+   * - OFFSET_*, LINE_*, LOAD_*
+     - VOS, KV and KI at each temperature
+     - regulator path, least squares of VOUT/D - VREF on 1, VIN - 2.5 V and
+       -sqrt(ILOAD) over the nine points of each temperature
+   * - RON_ROOM, RON_TC
+     - on-resistance at 27 C and its temperature coefficient
+     - dropout run, (VIN - VOUT)/ILOAD, a line in temperature
+   * - VPARK
+     - IPARK replica voltage
+     - bandgap run, 27 C, VIN 2.5 V
+   * - IBIAS
+     - IBT current with IBT at 0.5 V
+     - bandgap run, 27 C, VIN 2.5 V
+
+The bench writes the fitted values as parameter overrides into its run folder
+(klareg_model_params.svh), which benches/model_grid.sv includes when the
+model is instantiated.
+
+7.3 Figures
+-----------
+
+`signoff sim signoff/klareg.toml model --corner X --samples 0` ran at each
+corner on commit 1f6724e, the three corners at once, with bg_core simulated
+from its extracted layout and every other block from its schematic with
+estimated wire loads. The table below gives the printed figures. Offset,
+load and line terms are given as their effect on VOUT at 27 C, the load term
+at 10 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - model.vout_error
+     - 0.291 mV
+     - 0.315 mV
+     - 0.313 mV
+   * - worst point (C, V, mA)
+     - 85, 3.6, 1
+     - 85, 1.6, 10
+     - 85, 3.6, 1
+   * - model.vref_error
+     - 0.051 mV
+     - 0.056 mV
+     - 0.049 mV
+   * - VOUT on transistors
+     - 1.1939 to 1.2042 V
+     - 1.2011 to 1.2119 V
+     - 1.1896 to 1.2002 V
+   * - D
+     - 2.000
+     - 2.000
+     - 2.000
+   * - VREF at -40, 27 and 85 C
+     - 0.59988, 0.60031, 0.59985 V
+     - 0.60244, 0.60364, 0.60385 V
+     - 0.59832, 0.59827, 0.59742 V
+   * - offset
+     - 4.04 mV
+     - 3.92 mV
+     - 4.19 mV
+   * - load term at 10 mA
+     - 8.21 mV
+     - 8.48 mV
+     - 7.96 mV
+   * - line term
+     - 0.263 mV/V
+     - 0.271 mV/V
+     - 0.258 mV/V
+   * - RON, TCR
+     - 10.95 Ohm, 1334 ppm/K
+     - 13.31 Ohm, 1035 ppm/K
+     - 9.27 Ohm, 1546 ppm/K
+   * - VPARK, IBIAS
+     - 0.60031 V, 1.428 uA
+     - 0.60365 V, 1.306 uA
+     - 0.59827 V, 1.580 uA
+   * - wall time
+     - 82 s
+     - 100 s
+     - 79 s
+
+Most of the error is the residual of the fitted form over the grid. The
+regulator path run alone is within 0.05 to 0.08 mV of the whole circuit's
+VOUT at every point (read from the runs' own logs). The whole-circuit
+session takes 37 to 56 s of each run and the bandgap session about 20 s.
+Two of the 27 whole-circuit points at slow_cold finish in dynamic gmin
+stepping, none at the other corners.
+
+7.4 Divider tap fault
+---------------------
+
+The planted fault tests/faults/divider_tap.patch moves the tap one rppd unit
+towards VOUT, so three units sit above FB and five below and D falls to 1.6.
+On a patched scratch copy of the project at commit 1f6724e, signoff sim at
+typical gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Without the fault
+     - With the fault
+   * - vout, VOUT at 0.1 / 10 mA (row vout_typical)
+     - 1.2041 / 1.1968 V, met
+     - 0.9633 / 0.9575 V, failed
+   * - model, VOUT on transistors over the grid
+     - 1.1939 to 1.2042 V
+     - 0.9553 to 0.9634 V
+   * - model, D and model.vout_error
+     - 2.000, 0.291 mV
+     - 1.600, 0.222 mV
+
+The model follows the fault, because D is read from the path, so only
+vout_typical catches it. In the fault's dropout run at -40 C the amplifier
+input sits at about 0.78 V and runs out of headroom at VIN 1.4 V, so the
+on-resistance reads 15.8 Ohm there against 10.9 Ohm at 27 C, and the line
+fit gives a TCR of -2733 ppm/K. The grid never reaches dropout, so the
+model error is not affected.
+
+7.5 Dropout point and divider
+-----------------------------
+
+The first dropout run held VREF at 0.75 V, a target of 1.5 V, which
+saturates the loop only for a divider of 2. Under the divider fault the path
+still regulated there and the fit read 21 Ohm. VREF is now set from the
+fitted divider, 0.2 V of target above VIN.
+
+7.6 Printed values split by solver notes
+----------------------------------------
+
+ngspice writes its notes, such as the gmin-stepping messages, to stderr. With
+both streams in one file a note landed inside a printed "vout = " line, and
+the bench failed with no value at that point (slow_cold and fast_hot). Each
+session now writes stderr to a file of its own, and both files are searched
+for errors.
