@@ -11,7 +11,7 @@ proc fail {message} {
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; the bench runs under signoff"
+        fail "$name is not set, and the bench runs only under signoff"
     }
 }
 set header  $env(SIGNOFF_HEADER)

@@ -136,7 +136,7 @@ proc model::at_temp {records t what} {
 # ------------------------------------------------------------------------------
 # Bandgap
 # ------------------------------------------------------------------------------
-# Records hold temp, vin and vref. VREF at each temperature is a line in VIN;
+# Records hold temp, vin and vref. VREF at each temperature is a line in VIN.
 # its value at the centre supply is kept for each temperature, its slope as
 # the mean of the three.
 
