@@ -137,7 +137,7 @@ proc model::at_temp {records t what} {
 # Bandgap
 # ------------------------------------------------------------------------------
 # Records hold temp, vin and vref. VREF at each temperature is a line in VIN.
-# its value at the centre supply is kept for each temperature, its slope as
+# Its value at the centre supply is kept for each temperature, its slope as
 # the mean of the three.
 
 proc model::fit_bandgap {records} {
