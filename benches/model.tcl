@@ -378,6 +378,13 @@ foreach name {vout vref} {
 lassign $worst(vout) vout_error where
 lassign $where worst_temp worst_vin worst_iload
 
+# grid for the datasheet curves
+set rows "temp vin iload vout_transistors vout_model\n"
+dict for {key values} $whole {
+    append rows "$key [dict get $values vout] [dict get $model $key vout]\n"
+}
+write_text [file join $env(SIGNOFF_DIR) model.data] $rows
+
 set whole_vouts {}
 dict for {key values} $whole {
     lappend whole_vouts [dict get $values vout]

@@ -10,6 +10,7 @@ source [file join [file dirname [file normalize [info script]]] .. benches measu
 namespace eval plots {
     variable corners {typical slow_cold fast_hot}
     variable labels  {typical "tt, 27 C" slow_cold "ss, -40 C" fast_hot "ff, 85 C"}
+    variable models  {typical "tt" slow_cold "ss, wcs" fast_hot "ff, bcs"}
     variable style {
         set terminal pngcairo size 640,400 font "sans,10"
         set grid
@@ -185,6 +186,54 @@ proc plots::step {spec out work} {
     "
 }
 
+# VOUT on transistors and in the model over temperature and load, one corner,
+# VIN 1.6 V
+proc plots::vout {spec out work} {
+    variable corners
+    variable models
+    set lines {}
+    set index 0
+    foreach corner $corners {
+        incr index
+        set path [file join [run_folder $spec model $corner] model.data]
+        set table [measure::table $path 27]
+        set rows {}
+        foreach temp [measure::scale $table] vin [measure::column $table vin] \
+                iload [measure::column $table iload] \
+                transistors [measure::column $table vout_transistors] \
+                model [measure::column $table vout_model] {
+            if {abs($vin - 1.6) < 1e-6} {
+                lappend rows [list $temp [expr {$iload * 1e3}] $transistors $model]
+            }
+        }
+        if {[llength $rows] != 9} {
+            error "$path holds [llength $rows] points at VIN 1.6 V, not 9"
+        }
+        foreach load {0.1 10} {
+            set selected {}
+            foreach row $rows {
+                if {abs([lindex $row 1] - $load) < 1e-6} {
+                    lappend selected $row
+                }
+            }
+            write_rows $work/vout_${corner}_$load.dat [lsort -real -index 0 $selected]
+        }
+        foreach load {0.1 10} point {7 5} {
+            set data "'$work/vout_${corner}_$load.dat'"
+            lappend lines "$data using 1:4 with lines ls $index notitle"
+            lappend lines "$data using 1:3 with points ls $index pt $point title '[dict get $models $corner], $load mA'"
+        }
+    }
+    gnuplot "
+        set output '$out/vout.png'
+        set xlabel 'temperature (C)'
+        set ylabel 'VOUT (V)'
+        set xrange \[-50:95\]
+        set key outside right
+        plot [join $lines {, }]
+    "
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
         puts stderr "usage: tclsh plots.tcl SPEC_FOLDER OUT_FOLDER WORK_FOLDER"
@@ -196,7 +245,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     file mkdir $out $work
-    foreach curve {loop psr startup step} {
+    foreach curve {vout loop psr startup step} {
         if {[catch {plots::$curve $spec $out $work} message]} {
             puts stderr "plots.tcl: $curve: $message"
             exit 1

@@ -4,6 +4,7 @@
 package require tcltest
 namespace import ::tcltest::*
 configure {*}$argv
+testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. doc plots.tcl]
@@ -74,6 +75,42 @@ test data-garbled "a data file with a text field fails" -body {
     write_file $scratch/bad.data "frequency loopgain loopgain\n1 x 0\n2 1 0\n"
     plots::loop_rows [measure::table $scratch/bad.data]
 } -returnCodes error -match glob -result "*is not a number"
+
+# model bench grid of one corner, VOUT falling 1 mV a mA, the model 0.1 mV high
+proc grid_file {path {moved {}}} {
+    set text "temp vin iload vout_transistors vout_model\n"
+    foreach temp {-40 27 85} {
+        foreach vin {1.6 2.5 3.6} {
+            foreach iload {0.0001 0.001 0.01} {
+                set vout [expr {1.2 - $iload}]
+                set supply [expr {[list $temp $vin $iload] eq $moved ? 1.7 : $vin}]
+                append text "$temp $supply $iload $vout [expr {$vout + 1e-4}]\n"
+            }
+        }
+    }
+    file mkdir [file dirname $path]
+    write_file $path $text
+}
+
+test vout-curves "points at VIN 1.6 V by load, sorted by temperature" -constraints gnuplot -body {
+    foreach corner {typical slow_cold fast_hot} {
+        grid_file $scratch/spec/model/$corner/model.data
+    }
+    file mkdir $scratch/out
+    plots::vout $scratch/spec $scratch/out $scratch
+    set rows {}
+    foreach row [split [string trim [read [set channel [open $scratch/vout_typical_10.dat]]]] \n] {
+        lappend rows [lmap value $row {format %.4f $value}]
+    }
+    list [file exists $scratch/out/vout.png] $rows
+} -cleanup {
+    close $channel
+} -result {1 {{-40.0000 10.0000 1.1900 1.1901} {27.0000 10.0000 1.1900 1.1901} {85.0000 10.0000 1.1900 1.1901}}}
+
+test vout-short-grid "a grid with one point moved off VIN 1.6 V fails" -body {
+    grid_file $scratch/short/model/typical/model.data {27 1.6 0.001}
+    plots::vout $scratch/short $scratch/out $scratch
+} -returnCodes error -match glob -result "*holds 8 points at VIN 1.6 V, not 9"
 
 file delete -force $scratch
 cleanupTests
