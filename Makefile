@@ -18,7 +18,8 @@ all: netlist
 # The npn array section of bg_core.spice is typed out by bg_array.tcl. The
 # sign-off run compares the committed file with this one.
 netlist: build/netlist/bg_core.spice build/bench/string_hints.inc \
-         build/bench/bandgap_zero.inc build/bench/klareg_zero.inc
+         build/bench/bandgap_zero.inc build/bench/klareg_zero.inc \
+         build/bench/test_pattern.inc build/testmode/tm_decoder.vvp
 
 build/netlist/bg_core.spice: netlist/bg_array.tcl netlist/bg_core.spice
 	mkdir -p build/netlist
@@ -36,6 +37,20 @@ build/bench/string_hints.inc: benches/string_hints.tcl
 build/bench/%_zero.inc: benches/zero_start.tcl benches/%_hints.inc benches/bandgap_hints.inc
 	mkdir -p build/bench
 	tclsh benches/zero_start.tcl benches/$*_hints.inc $@
+
+# The test-port pattern of the testmode bench is typed out by
+# test_pattern.tcl. The sign-off run compares the committed file with this one.
+build/bench/test_pattern.inc: benches/test_pattern.tcl
+	mkdir -p build/bench
+	tclsh benches/test_pattern.tcl $@
+
+# The decoder's Icarus image for the testmode bench. A failed compile leaves
+# no image, so the bench's runs fail at once instead of simulating an old one.
+build/testmode/tm_decoder.vvp: rtl/tm_decoder.sv
+	mkdir -p build/testmode
+	rm -f $@
+	iverilog -g2012 -s tm_decoder -o $@.part $<
+	mv $@.part $@
 
 # Terminal nodes of every MOS and npn, saved by the devices bench, with the
 # drawn bg_core as it is simulated

@@ -4,9 +4,10 @@
 * Hints for the operating point only, on every node that sets a branch
 * current or a loop state, so that Newton converges in a few tens of
 * iterations. The including bench sets hint_vin and hint_load to the supply
-* and load of its operating point, and names the regulator xdut.xcore. The
-* start-up benches show that the circuit reaches this state from all nodes
-* at 0.
+* and load of its operating point, and names the regulator xdut.xcore. CLR_N
+* is a port of the regulator, so its hint is on the parent's node xdut.clr_n.
+* The start-up benches show that the circuit reaches this state from all
+* nodes at 0.
 *
 * Newton fails from some 30 mV of error on the mirror and pass gates, so
 * those hints and the core's base and diode nodes follow process and
@@ -38,7 +39,7 @@
 +        v(xdut.xcore.vg)={0.536-0.00109*hint_dt+43.5*hint_load-0.009*(hint_vin-1.6)+0.067*hint_dt*hint_load-1.09*hint_load*(hint_vin-1.6)-0.046*hint_process-2.04*hint_process*hint_load} v(xdut.xcore.xea.nref)={hint_vin-0.77}
 +        v(xdut.xcore.xea.tail)=1.25 v(xdut.xcore.xdriver.nsrc)={0.001+10*hint_load}
 * test domain
-.nodeset v(xdut.xcore.vls)={hint_vls} v(xdut.xcore.clr)=0 v(xdut.xcore.clr_n)=1.19
+.nodeset v(xdut.xcore.vls)={hint_vls} v(xdut.xcore.clr)=0 v(xdut.clr_n)=1.19
 +        v(xdut.xcore.xdomain.fbl)={hint_vls/4} v(xdut.xcore.xdomain.nbo)={hint_vin-0.97}
 +        v(xdut.xcore.xdomain.ntail)={0.95+0.27*hint_vin} v(xdut.xcore.xdomain.ngate)={hint_vin-0.7} v(xdut.xcore.xdomain.nsink)=0.6
 +        v(xdut.xcore.xdomain.ndbias)={hint_vls-0.85} v(xdut.xcore.xdomain.ndet)=0.047

@@ -1,8 +1,8 @@
 * Typed out by benches/zero_start.tcl from klareg_hints.inc: do not edit.
 * 0 V at the start of a uic transient on every node that the hints name.
 .ic v(vout)=0
+.ic v(xdut.clr_n)=0
 .ic v(xdut.xcore.clr)=0
-.ic v(xdut.xcore.clr_n)=0
 .ic v(xdut.xcore.ibt)=0
 .ic v(xdut.xcore.iea)=0
 .ic v(xdut.xcore.ipark)=0

@@ -9,11 +9,17 @@ klareg loop bench: regulator loop gain broken at the feedback node
 vsupply supply 0 dc {vdd}
 rsupply supply vin 0.1
 
+* With tap_path = 1 the shifter input of the tap path is held at VDDC, as
+* the decoder holds it after a valid tap frame, and the tester on ATEST
+* loads FB through the 300 kOhm of the tap path.
+.param tap_path=0
+
 * one level down, so the regulator's nodes are named as in the other benches
-.subckt loop_top VIN VSS VOUT VDDC ATEST TCK TDI TEN TRST_N FBO FBI
-xcore VIN VSS VOUT VDDC ATEST TCK TDI TEN TRST_N FBO FBI klareg_open
+.subckt loop_top VIN VSS VOUT VDDC ATEST FBO FBI PATH2
+xcore VIN VSS VOUT VDDC ATEST FBO FBI VSS VSS PATH2 VSS CLR_N klareg_open
 .ends loop_top
-xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi loop_top
+xdut vin 0 vout vout atest fbo fbi path2 loop_top
+epath2 path2 0 vout 0 {tap_path}
 
 .param hint_vin={vdd}
 .param hint_load={iload}
@@ -24,6 +30,11 @@ xdut vin 0 vout vout atest tck tdi ten trst_n fbo fbi loop_top
 * mismatch samples at slow_cold, -40 C, VIN 1.6 V and 0.1 mA failed, and
 * three of the four of those rerun without them converged.
 .include string_hints.inc
+.if (tap_path > 0.5)
+.nodeset v(xdut.xcore.sel2)={hint_vls} v(xdut.xcore.selb2)=0 v(xdut.xcore.xshift2.inb)=0
++        v(xdut.xcore.xshift2.nset)=0 v(xdut.xcore.xshift2.set)=1.19
++        v(xdut.xcore.xmux.nnor3)=0 v(xdut.xcore.xmux.npd)=0 v(atest)=0.600
+.endif
 
 * The inductor closes the loop at DC and the capacitor injects the test
 * signal into FBI above about a millihertz.
@@ -41,13 +52,9 @@ cout  cap 0 1u
 * searches. This load carries iload above about 0.2 V, like the core.
 bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 40m))
 
-* tester on ATEST, test port idle
+* tester on ATEST
 rtester atest 0 100meg
 ctester atest 0 20p
-rtck  tck 0 1k
-rtdi  tdi 0 1k
-rten  ten 0 1k
-rtrst trst_n 0 1k
 
 .control
 .include temperature_hints.inc
@@ -55,7 +62,7 @@ rtrst trst_n 0 1k
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(fbo) v(fbi)
+save v(vout) v(fbo) v(fbi) v(path2) v(xdut.xcore.sel2) v(xdut.xcore.vls)
 
 * operating point
 op
@@ -64,8 +71,15 @@ let ibg = 2 * @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
 echo "vout_op = $&vout"
 echo "ibg = $&ibg"
 
-ac dec 50 1 1g
-let loopgain = -v(fbo) / v(fbi)
-wrdata loop.data loopgain
+* A tap shifter that does not follow its input leaves no data, so the run
+* fails rather than measure the wrong loop.
+let tap_open = v(xdut.xcore.sel2) gt 0.5 * v(xdut.xcore.vls)
+let tap_asked = v(path2) gt 0.5 * v(vout)
+echo "tap_open = $&tap_open"
+if tap_open eq tap_asked
+  ac dec 50 1 1g
+  let loopgain = -v(fbo) / v(fbi)
+  wrdata loop.data loopgain
+end
 .endc
 .end

@@ -533,6 +533,172 @@ proc measure::dropout {vins vouts} {
 }
 
 # ------------------------------------------------------------------------------
+# Test reads
+# ------------------------------------------------------------------------------
+
+# Times at which the values cross the level upward, interpolated
+proc measure::rising_crossings {times values level} {
+    set found {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 < $level && $v1 >= $level} {
+            lappend found [interpolate $v0 [lindex $times [expr {$i - 1}]] $v1 [lindex $times $i] $level]
+        }
+    }
+    return $found
+}
+
+# Opening time of each path, in select order. A select opens where its
+# shifter output rises through half of VLS, exactly once, and each path must
+# open after the one before it.
+proc measure::path_openings {times selects rail} {
+    set half {}
+    foreach v $rail {
+        lappend half [expr {0.5 * $v}]
+    }
+    set openings {}
+    set path 0
+    foreach select $selects {
+        if {[llength $select] != [llength $times]} {
+            error "select $path has [llength $select] samples, not [llength $times]"
+        }
+        set above {}
+        foreach v $select h $half {
+            lappend above [expr {$v - $h}]
+        }
+        set found [rising_crossings $times $above 0.0]
+        if {[llength $found] != 1} {
+            error "path $path opens [llength $found] times, not once"
+        }
+        if {[llength $openings] && [lindex $found 0] <= [lindex $openings end]} {
+            error "path $path opens before path [expr {$path - 1}]"
+        }
+        lappend openings [lindex $found 0]
+        incr path
+    }
+    return $openings
+}
+
+# The frame of each path starts where TEN rises before its opening, and its
+# read is taken where the next frame starts, or at the end of the run.
+proc measure::read_windows {times enable openings} {
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    if {$level <= 0} {
+        error "TEN never rises"
+    }
+    set starts [rising_crossings $times $enable $level]
+    set windows {}
+    foreach open $openings {
+        set start {}
+        set read [lindex $times end]
+        foreach edge $starts {
+            if {$edge < $open} {
+                set start $edge
+            } elseif {$edge < $read} {
+                set read $edge
+            }
+        }
+        if {$start eq ""} {
+            error "the path opened at $open has no frame before it"
+        }
+        lappend windows [list $start $open $read]
+    }
+    return $windows
+}
+
+# Read error in % of the internal value
+proc measure::read_error {read internal} {
+    if {$internal == 0} {
+        error "the internal value is zero"
+    }
+    return [expr {100.0 * ($read - $internal) / $internal}]
+}
+
+# Largest excursion of the values from their value at from, up to to
+proc measure::largest_shift {times values from to} {
+    set reference [value_at $times $values $from]
+    set worst 0.0
+    foreach t $times v $values {
+        if {$t > $from && $t <= $to} {
+            set worst [expr {max($worst, abs($v - $reference))}]
+        }
+    }
+    set last [expr {abs([value_at $times $values $to] - $reference)}]
+    return [expr {max($worst, $last)}]
+}
+
+# Time from from until the values last lie outside tolerance times their
+# value at to
+proc measure::settle_after {times values from to tolerance} {
+    set final [value_at $times $values $to]
+    set band [expr {$tolerance * abs($final)}]
+    if {$band <= 0} {
+        error "the read ends at zero"
+    }
+    set first -1
+    set last -1
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t > $from && $first < 0} {
+            set first [expr {max($i - 1, 0)}]
+        }
+        if {$t <= $to} {
+            set last $i
+        }
+    }
+    if {$first < 0 || $last <= $first} {
+        error "no samples between [expr {$from * 1e6}] and [expr {$to * 1e6}] us"
+    }
+    set entry [band_entry $times $values $final $band $first $last]
+    if {$entry eq ""} {
+        return 0.0
+    }
+    return [expr {max(0.0, $entry - $from)}]
+}
+
+# Figures of the four frames: the read errors of VREF, the tap and the bias
+# current against their internal values, the shift of VREF and VOUT from the
+# start of each frame to its read, and the settling of each read to 0.1% of
+# its value at the read.
+proc measure::test_reads {data} {
+    set times [scale $data]
+    set selects {}
+    foreach name {sel0 sel1 sel2 sel3} {
+        lappend selects [column $data $name]
+    }
+    set openings [path_openings $times $selects [column $data vls]]
+    set windows [read_windows $times [column $data ten] $openings]
+
+    set atest [column $data atest]
+    set figures [dict create]
+    set errors {}
+    foreach path {1 2 3} name {vref tap bias} read {atest atest iforce} internal {vref tap ibt} {
+        lassign [lindex $windows $path] start open at
+        set error [read_error [value_at $times [column $data $read] $at] \
+                       [value_at $times [column $data $internal] $at]]
+        dict set figures read_error_$name $error
+        lappend errors [expr {abs($error)}]
+    }
+    dict set figures read_error [tcl::mathfunc::max {*}$errors]
+
+    set vref_shift 0.0
+    set vout_shift 0.0
+    foreach window $windows name {park vref tap bias} read {atest atest atest iforce} {
+        lassign $window start open at
+        set vref_shift [expr {max($vref_shift, [largest_shift $times [column $data vref] $start $at])}]
+        set vout_shift [expr {max($vout_shift, [largest_shift $times [column $data vout] $start $at])}]
+        dict set figures settle_$name [settle_after $times [column $data $read] $open $at 1e-3]
+        dict set figures wait_$name [expr {$at - $open}]
+    }
+    dict set figures vref_shift $vref_shift
+    dict set figures vout_shift $vout_shift
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -621,6 +787,21 @@ proc measure::bench {name folder} {
                     error "the supply returns [llength $times] times, not 3"
                 }
                 print recovery [expr {[tcl::mathfunc::max {*}$times] * 1e6}]
+            }
+        }
+        testmode {
+            set run [table [file join $folder testmode_run.data] 1]
+            set data [transient $folder testmode.data [lindex [column $run stop] 0] "the test read"]
+            set figures [test_reads $data]
+            print read_error [dict get $figures read_error]
+            foreach name {vref tap bias} {
+                print read_error_$name [dict get $figures read_error_$name]
+            }
+            print vref_shift [expr {[dict get $figures vref_shift] * 1e3}]
+            print vout_shift [expr {[dict get $figures vout_shift] * 1e3}]
+            foreach name {park vref tap bias} {
+                print settle_$name [expr {[dict get $figures settle_$name] * 1e6}]
+                print wait_$name [expr {[dict get $figures wait_$name] * 1e6}]
             }
         }
         iq {

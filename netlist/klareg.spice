@@ -13,8 +13,10 @@
 * Regulator with the feedback node split
 * ------------------------------------------------------------------------------
 * FBO is the divider tap that ldo_pass drives, FBI the error-amplifier input.
-* klareg joins them. The loop bench breaks the loop between them.
-.subckt klareg_open VIN VSS VOUT VDDC ATEST TCK TDI TEN TRST_N FBO FBI
+* klareg joins them. The loop bench breaks the loop between them. PATH0 to
+* PATH3 are the level-shifter inputs, driven by the decoder, which is reset by
+* CLR_N.
+.subckt klareg_open VIN VSS VOUT VDDC ATEST FBO FBI PATH0 PATH1 PATH2 PATH3 CLR_N
 
 * reference
 xbandgap VIN VSS VREF IEA IBT IPARK bandgap
@@ -27,12 +29,11 @@ xpass    VIN VSS PGATE VOUT FBO TAP ldo_pass
 * test domain
 xdomain  VIN VDDC VSS VREF IEA VLS CLR CLR_N tm_domain
 
-* The test-mode decoder is not built yet. Every shifter input is tied to VSS,
-* and CLR holds every shifter closed while VDDC rises, so no path can open.
-xshift0  VLS VDDC VSS CLR VSS SEL0 SELB0 tm_shift
-xshift1  VLS VDDC VSS CLR VSS SEL1 SELB1 tm_shift
-xshift2  VLS VDDC VSS CLR VSS SEL2 SELB2 tm_shift
-xshift3  VLS VDDC VSS CLR VSS SEL3 SELB3 tm_shift
+* level shifters, held closed by CLR while VDDC rises
+xshift0  VLS VDDC VSS CLR PATH0 SEL0 SELB0 tm_shift
+xshift1  VLS VDDC VSS CLR PATH1 SEL1 SELB1 tm_shift
+xshift2  VLS VDDC VSS CLR PATH2 SEL2 SELB2 tm_shift
+xshift3  VLS VDDC VSS CLR PATH3 SEL3 SELB3 tm_shift
 xmux     VIN VLS VSS SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
 +        VREF TAP IBT IPARK ATEST tm_mux
 
@@ -46,5 +47,7 @@ xwire_vg   VG   VSS cparasitic c=20f
 * Top cell
 * ------------------------------------------------------------------------------
 .subckt klareg VIN VSS VOUT VDDC ATEST TCK TDI TEN TRST_N
-xcore VIN VSS VOUT VDDC ATEST TCK TDI TEN TRST_N FB FB klareg_open
+* The decoder is logic and is not part of this netlist. Its outputs are tied
+* low, as in normal mode after reset, and the test port is left open.
+xcore VIN VSS VOUT VDDC ATEST FB FB VSS VSS VSS VSS CLR_N klareg_open
 .ends klareg

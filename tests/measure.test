@@ -741,5 +741,237 @@ test command-bgstart-no-point "a start-up without its operating point fails" -bo
     string match "*bgstart_op.data*" $message
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Test reads
+# ------------------------------------------------------------------------------
+
+# Four frames on a 50 ns grid: TEN high from samples 100, 600, 1100 and 1600
+# for 50 samples, each path open from 52 samples after its frame starts, run
+# to 100 us. ATEST rises to the park level with 3 us, meets VREF with its
+# error, falls from 0.6 V to the tap with 2 us, and the forced current meets
+# IBT with its error. A bump of vref_bump volts stands on VREF over samples
+# 140 to 180 and one of vref_dip over samples 1200 to 1240.
+proc test_read_data {folder errors {vref_bump 0.0} {vref_dip 0.0} {stop 100e-6}} {
+    lassign $errors error_vref error_tap error_bias
+    set step 50e-9
+    set starts {100 600 1100 1600}
+    set text " time vout atest iforce vref tap ibt vls ten sel0 sel1 sel2 sel3\n"
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * $step}]
+        if {$t > $stop * 1.0000001} {
+            break
+        }
+        set vref 0.6
+        if {$i >= 140 && $i < 180} {
+            set vref [expr {$vref + $vref_bump}]
+        }
+        if {$i >= 1200 && $i < 1240} {
+            set vref [expr {$vref + $vref_dip}]
+        }
+        set tap 0.598
+        set ibt 2e-6
+        set ten 0.0
+        set selects {0.0 0.0 0.0 0.0}
+        set path -1
+        foreach start $starts k {0 1 2 3} {
+            if {$i >= $start && $i < $start + 50} {
+                set ten 1.2
+            }
+            if {$i >= $start + 52} {
+                set path $k
+            }
+        }
+        if {$path >= 0} {
+            lset selects $path 2.4
+        }
+        set since [expr {$path >= 0 ? ($i - [lindex $starts $path] - 52) * $step : 0.0}]
+        set iforce 0.0
+        switch -- $path {
+            -1 {
+                set atest 0.0
+            }
+            0 {
+                set atest [expr {0.6 * (1.0 - exp(-$since / 3e-6))}]
+            }
+            1 {
+                set atest [expr {$vref * (1.0 + $error_vref / 100.0)}]
+            }
+            2 {
+                set target [expr {$tap * (1.0 + $error_tap / 100.0)}]
+                set atest [expr {$target + (0.6 - $target) * exp(-$since / 2e-6)}]
+            }
+            3 {
+                set atest 0.5
+                set iforce [expr {$ibt * (1.0 + $error_bias / 100.0)}]
+            }
+        }
+        append text " $t 1.2 $atest $iforce $vref $tap $ibt 2.4 $ten $selects\n"
+    }
+    file mkdir $folder
+    write_file $folder/testmode.data $text
+    write_file $folder/testmode_run.data " yes stop\n 1 100e-6\n"
+}
+
+proc test_read_table {folder errors args} {
+    test_read_data $folder $errors {*}$args
+    return [measure::table $folder/testmode.data]
+}
+
+test path-openings "each select crosses half of VLS once, in order" -body {
+    set data [test_read_table $scratch/reads1 {0 0 0}]
+    set selects {}
+    foreach name {sel0 sel1 sel2 sel3} {
+        lappend selects [measure::column $data $name]
+    }
+    set openings [measure::path_openings [measure::scale $data] $selects [measure::column $data vls]]
+    lmap open $openings {format %.4f [expr {$open * 1e6}]}
+} -result {7.5750 32.5750 57.5750 82.5750}
+
+test path-openings-twice "a select that opens twice fails" -body {
+    measure::path_openings {0 1 2 3 4} {{0 2 0 2 2}} {2 2 2 2 2}
+} -returnCodes error -result "path 0 opens 2 times, not once"
+
+test path-openings-never "a select that never opens fails" -body {
+    measure::path_openings {0 1 2 3 4} {{0 0 2 2 2} {0 0 0 0 0.9}} {2 2 2 2 2}
+} -returnCodes error -result "path 1 opens 0 times, not once"
+
+test path-openings-order "a path that opens before the one before it fails" -body {
+    measure::path_openings {0 1 2 3 4} {{0 0 0 2 0} {0 2 0 0 0}} {2 2 2 2 2}
+} -returnCodes error -result "path 1 opens before path 0"
+
+test path-openings-short "a select with fewer samples fails" -body {
+    measure::path_openings {0 1 2 3 4} {{0 0 2 2}} {2 2 2 2 2}
+} -returnCodes error -result "select 0 has 4 samples, not 5"
+
+test read-windows "frame start, opening and read of each path" -body {
+    set data [test_read_table $scratch/reads2 {0 0 0}]
+    set windows [measure::read_windows [measure::scale $data] [measure::column $data ten] \
+                     {7.575e-6 32.575e-6 57.575e-6 82.575e-6}]
+    lmap window $windows {lmap t $window {format %.3f [expr {$t * 1e6}]}}
+} -result {{4.975 7.575 29.975} {29.975 32.575 54.975} {54.975 57.575 79.975} {79.975 82.575 100.000}}
+
+test read-windows-no-frame "an opening before the first frame fails" -body {
+    measure::read_windows {0 1 2 3 4} {0 0 1 0 0} {1.5 3.5}
+} -returnCodes error -result "the path opened at 1.5 has no frame before it"
+
+test read-windows-no-enable "TEN that never rises fails" -body {
+    measure::read_windows {0 1 2 3 4} {0 0 0 0 0} {1.5}
+} -returnCodes error -result "TEN never rises"
+
+test read-error-low "a read 1% low" -body {
+    format %.4f [measure::read_error 0.594 0.6]
+} -result -1.0000
+
+test read-error-high "a read 2% high" -body {
+    format %.4f [measure::read_error 3.06e-6 3e-6]
+} -result 2.0000
+
+test read-error-zero "a zero internal value fails" -body {
+    measure::read_error 0.1 0.0
+} -returnCodes error -result "the internal value is zero"
+
+test largest-shift-first "the larger excursion first" -body {
+    format %.4f [measure::largest_shift {0 1 2 3 4 5} {0.6 0.595 0.6 0.603 0.6 0.6} 0 5]
+} -result 0.0050
+
+test largest-shift-last "the larger excursion last" -body {
+    format %.4f [measure::largest_shift {0 1 2 3 4 5} {0.6 0.603 0.6 0.595 0.6 0.6} 0 5]
+} -result 0.0050
+
+test largest-shift-window "an excursion outside the window does not count" -body {
+    format %.4f [measure::largest_shift {0 1 2 3 4 5} {0.6 0.601 0.6 0.6 0.5 0.6} 0 3]
+} -result 0.0010
+
+test settle-after-exponential "tau ln 1000 to 0.1% of the final value" -body {
+    set times [time_grid 60e-6 10e-9]
+    set values {}
+    foreach t $times {
+        lappend values [expr {$t < 1e-6 ? 0.0 : 0.6 * (1.0 - exp(-($t - 1e-6) / 2e-6))}]
+    }
+    format %.3f [expr {[measure::settle_after $times $values 1e-6 60e-6 1e-3] * 1e6}]
+} -result [format %.3f [expr {2.0 * log(1000.0)}]]
+
+test settle-after-no-samples "a window without samples fails" -body {
+    measure::settle_after {0 1 2 3} {1 1 1 1} 1.2 1.5 1e-3
+} -returnCodes error -match glob -result "no samples between*"
+
+test test-reads-known "errors, shifts, settling and waits of four frames" -body {
+    set figures [measure::test_reads [test_read_table $scratch/reads3 {0.5 -0.2 0.1} 0.003 -0.004]]
+    set result {}
+    foreach name {read_error read_error_vref read_error_tap read_error_bias} {
+        lappend result [format %.4f [dict get $figures $name]]
+    }
+    lappend result [format %.4f [expr {[dict get $figures vref_shift] * 1e3}]]
+    lappend result [format %.4f [expr {[dict get $figures vout_shift] * 1e3}]]
+    foreach name {park vref tap bias} {
+        lappend result [format %.2f [expr {[dict get $figures settle_$name] * 1e6}]]
+    }
+    foreach name {park vref tap bias} {
+        lappend result [format %.3f [expr {[dict get $figures wait_$name] * 1e6}]]
+    }
+    set result
+} -result [list 0.5000 0.5000 -0.2000 0.1000 4.0000 0.0000 \
+               [format %.2f [expr {0.025 + 3.0 * log(1.0 / (1e-3 + (1.0 - 1e-3) * exp(-22.375 / 3.0)))}]] \
+               0.02 [format %.2f [expr {0.025 + 2.0 * log((0.6 - 0.598 * 0.998) / (1e-3 * 0.598 * 0.998))}]] \
+               0.02 22.400 22.400 22.400 17.425]
+
+test test-reads-worst-last "the largest error last, negative, and the larger shift first" -body {
+    set figures [measure::test_reads [test_read_table $scratch/reads4 {0.1 -0.2 -0.7} 0.006 -0.002]]
+    list [format %.4f [dict get $figures read_error]] [format %.4f [expr {[dict get $figures vref_shift] * 1e3}]]
+} -result {0.7000 6.0000}
+
+test test-reads-worst-middle "the largest error on the tap" -body {
+    set figures [measure::test_reads [test_read_table $scratch/reads5 {0.1 0.9 -0.7}]]
+    format %.4f [dict get $figures read_error]
+} -result 0.9000
+
+test command-testmode "figures of the testmode bench from files" -body {
+    test_read_data $scratch/reads6 {0.5 -0.2 0.1} 0.003 -0.004
+    exec tclsh [file join $here .. benches measure.tcl] testmode $scratch/reads6
+} -match regexp -result {^read_error = 0\.5\nread_error_vref = 0\.5\nread_error_tap = -0\.(2|199[0-9]+)\nread_error_bias = 0\.1\nvref_shift = 4\nvout_shift = 0\nsettle_park = 19\.3[0-9]+\nwait_park = 22\.4\nsettle_vref = [0-9.e-]+\nwait_vref = 22\.4\nsettle_tap = 3\.38[0-9]*\nwait_tap = 22\.4\nsettle_bias = [0-9.e-]+\nwait_bias = 17\.425$}
+
+test command-testmode-aborted "a test read cut short by ngspice fails" -body {
+    test_read_data $scratch/reads7 {0 0 0} 0 0 90e-6
+    catch {exec tclsh [file join $here .. benches measure.tcl] testmode $scratch/reads7} message
+    string match "*the test read stops at 90 us, not 100 us*" $message
+} -result 1
+
+test command-testmode-no-ibt "a run without the IBT current fails" -body {
+    test_read_data $scratch/reads8 {0 0 0}
+    set path $scratch/reads8/testmode.data
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set text ""
+    foreach line $lines {
+        append text [join [lreplace $line 6 6] " "] "\n"
+    }
+    write_file $path $text
+    catch {exec tclsh [file join $here .. benches measure.tcl] testmode $scratch/reads8} message
+    string match "*the data has no vector ibt*" $message
+} -result 1
+
+test command-testmode-no-run "a run without its length fails" -body {
+    test_read_data $scratch/reads9 {0 0 0}
+    file delete $scratch/reads9/testmode_run.data
+    catch {exec tclsh [file join $here .. benches measure.tcl] testmode $scratch/reads9} message
+    string match "*no data file*testmode_run.data*" $message
+} -result 1
+
+test command-testmode-closed "a run in which the bias path never opens fails" -body {
+    test_read_data $scratch/reads10 {0 0 0}
+    set path $scratch/reads10/testmode.data
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set text "[lindex $lines 0]\n"
+    foreach line [lrange $lines 1 end] {
+        append text [join [lreplace $line 12 12 0.0] " "] "\n"
+    }
+    write_file $path $text
+    catch {exec tclsh [file join $here .. benches measure.tcl] testmode $scratch/reads10} message
+    string match "*path 3 opens 0 times, not once*" $message
+} -result 1
+
 file delete -force $scratch
 cleanupTests
