@@ -2,7 +2,7 @@
 # string_hints.tcl    types out the operating-point hints of the rppd strings
 # ------------------------------------------------------------------------------
 # Usage: tclsh benches/string_hints.tcl OUT
-# The park replica of tm_mux (104 units from IPARK to VSS), the tap isolation
+# The park replica of tm_mux (105 units from IPARK to VSS), the tap isolation
 # string (no current, every node at TAP) and the output divider of ldo_pass
 # (eight units, FB at the middle) start at their working voltages, so that
 # no string node starts at 0 V between two hinted ends. The values follow
@@ -11,7 +11,7 @@
 # as whole ones.
 set vref 0.600
 set vout 1.200
-set park_units 104
+set park_units 105
 set tap_units 10
 set pairs {}
 for {set k 1} {$k < $park_units} {incr k} {

@@ -620,7 +620,7 @@ The loop bench at slow_cold failed its operating point at both loads, with
 a singular matrix reported first in the park replica string of tm_mux, then
 gmin and source stepping failing. The rppd units alone behave (a scratch DC
 sweep of two units to plus and minus 3 kV at -40 C), so the cause is the
-start: the 103 inner nodes of the park string, the tap isolation string and
+start: the inner nodes of the park string, the tap isolation string and
 the divider started at 0 V between hinted ends. benches/string_hints.tcl
 types out hints for them from the unit counts (benches/string_hints.inc,
 compared with a fresh copy by the sign-off run). With them both loop points

@@ -62,6 +62,9 @@ xr_tap10   ntap_9  ntap    VSS             rppd         w=0.5u  l=59u   b=0
 * ------------------------------------------------------------------------------
 * IPARK runs into four copies of R3 (25 bg_core units and the trim segment
 * each), so the node sits near VREF and tracks it over the resistor corners.
+* The tester's 100 MOhm meter loads the 0.9 MOhm replica by about 0.9%, and
+* one unit more makes up for it. Without it the park sat 6 to 8 mV under
+* VREF, and VREF dipped by as much when its path opened.
 xr_park1   IPARK   npark1  VSS             rppd         w=1u    l=32u   b=0
 xr_park2   npark1  npark2  VSS             rppd         w=1u    l=32u   b=0
 xr_park3   npark2  npark3  VSS             rppd         w=1u    l=32u   b=0
@@ -165,7 +168,8 @@ xr_park100 npark99 npark100 VSS             rppd         w=1u    l=32u   b=0
 xr_park101 npark100 npark101 VSS             rppd         w=1u    l=32u   b=0
 xr_park102 npark101 npark102 VSS             rppd         w=1u    l=32u   b=0
 xr_park103 npark102 npark103 VSS             rppd         w=1u    l=32u   b=0
-xr_park104 npark103 VSS     VSS             rppd         w=1u    l=11.2u b=0
+xr_park104 npark103 npark104 VSS             rppd         w=1u    l=11.2u b=0
+xr_park105 npark104 VSS     VSS             rppd         w=1u    l=32u   b=0
 
 * ------------------------------------------------------------------------------
 * ATEST pull-down
