@@ -486,6 +486,119 @@ inside the gate rating, and the runs at VIN 3.6 V read a forward bias of
 reached the dip to 0.3 V and read 0.279 V. The row supply_well_forward keeps
 the bound of 0 V and stays listed.
 
+3.10 Test reads
+---------------
+
+The testmode bench reads VREF, the divider tap and the bias current at ATEST
+as a production tester does, on the whole circuit with the decoder
+(rtl/tm_decoder.sv) in Icarus under ngspice's d_cosim. The transient starts
+from the operating point at 10 mA, with VDDC on VOUT. The tester drives TCK,
+TDI, TEN and TRST_N at the corner's core level through 50 Ohm and 2 pF, with
+5 ns edges and a 10 MHz clock, and the decoder's outputs reach the shifters
+at VDDC through 2 kOhm. Its pin carries 20 pF throughout, the 100 MOhm meter
+for the voltage reads and the 0.5 V force for the current read. After a
+reset one frame is shifted for each path, and each read is taken at the end
+of its wait, just before the next frame starts. The table below gives the
+procedure (benches/test_pattern.tcl), with each wait counted from the edge
+that applies the frame.
+
+=====  ======  ===============  ======  ==========================================
+Frame  Select  Tester           Wait    Read
+=====  ======  ===============  ======  ==========================================
+park   0       meter            100 us  none, ATEST settles at the park replica
+VREF   1       meter            30 us   ATEST against VREF
+tap    2       meter            30 us   ATEST against TAP
+bias   3       force 0.5 V      10 us   force current against the IBT leg current
+=====  ======  ===============  ======  ==========================================
+
+The force is switched in 0.5 us after the bias frame is applied. Switched in
+before the frame, while the tap path was still open, it pulled FB through
+the 300 kOhm and raised VOUT by 8 mV. The drawn core's devices cannot be
+probed, so the IBT leg current is taken as the sum of the DC terminal
+currents of the mux devices on IBT (both halves of the switch, the shunt and
+the clamp). The meter is switched out during the force, as on a tester.
+Left on, it took 5 nA of the 1.43 uA read (-0.35% at typical).
+
+The park replica settles through about 0.9 MOhm into the tester's 20 pF, a
+time constant near 17 us, which sets the longest wait. With a 60 us wait
+ATEST was still 20 mV under VREF when the VREF path opened, and VREF dipped
+by 12 mV and VOUT by 23 mV (typical, VIN 1.6 V). Settled, the park still sat
+6 to 8 mV under VREF, because the meter's 100 MOhm loads the replica by
+about 0.9%, and VREF dipped by 5.6 to 9.1 mV and VOUT by 9.4 to 16.3 mV as
+its path opened (signoff sim of commit e06e237 at the three corners, VIN 1.6
+and 3.6 V). One more replica unit makes up for the meter. As the VREF path
+opens, VREF now dips by 1.4 to 3.6 mV and VOUT by 2.3 to 7.6 mV, the most at
+slow_cold.
+
+The tap read is about 0.3% low at every corner. The meter draws 6 nA from
+the tap through the 300 kOhm of the tap path and the switch, which is the
+price of the isolation that the loop needs (note 3.11). While the VREF path
+is open the meter also draws VREF down by about 1.3 mV, so the VREF read
+agrees with the node to 0.01% but the node itself sits 0.2% under its
+untested value. The largest VREF shifts come from the switching itself.
+Closing the VREF switch as the tap frame is applied injects charge into
+VREF, which dips by 3.5 to 9.3 mV for about 1 us, the most at VIN 3.6 V
+where the selects swing to 2.45 V. As the bias frame is applied, IBT steps
+from VSS to the ATEST level once its shunt lets go, which couples into the
+mirror gate PG through the IBT legs and lifts VREF by 4.2 to 4.9 mV for a
+few microseconds. VOUT moves by at most 3.9 mV in either event.
+
+The table below gives the figures of the bench at 10 mA (signoff sim of
+commit 72dfa3f, schematic blocks with the drawn bg_core). The read error is
+the worst of the three reads, the shifts are the largest excursions of VREF
+and VOUT from the start of each frame to its read, and the settling times
+are those of each read to 0.1% of its value at the read.
+
+=============  =====  ========  ========  ========  ==========  ==========  ==========  =====================
+Corner         VIN    VREF      tap       bias      read error  VREF shift  VOUT shift  settling VREF, tap
+                      read      read      read                                          and bias
+=============  =====  ========  ========  ========  ==========  ==========  ==========  =====================
+typical        1.6 V  -0.008%   -0.306%   -0.001%   0.306%      4.3 mV      3.2 mV      0.0, 7.0, 0.6 us
+typical        3.6 V  -0.002%   -0.301%   -0.001%   0.301%      8.7 mV      3.8 mV      0.0, 3.0, 0.6 us
+slow_cold      1.6 V  -0.009%   -0.333%   0.000%    0.333%      4.6 mV      5.8 mV      4.2, 6.3, 0.6 us
+slow_cold      3.6 V  -0.001%   -0.328%   0.000%    0.328%      8.0 mV      7.6 mV      6.2, 0.0, 0.6 us
+fast_hot       1.6 V  -0.007%   -0.279%   -0.039%   0.279%      4.2 mV      2.9 mV      1.8, 7.3, 0.6 us
+fast_hot       3.6 V  -0.002%   -0.274%   -0.037%   0.274%      9.3 mV      2.9 mV      0.0, 4.6, 0.6 us
+=============  =====  ========  ========  ========  ==========  ==========  ==========  =====================
+
+A settling time of zero means that the read stood within 0.1% of its final
+value as soon as its path opened. The park reaches 0.1% of its final value
+92 to 96 us after it opens, and the bias read carries the clamp's current
+of about 1 nA at fast_hot. Each run simulates 181 us and takes 8 to 10
+minutes of CPU time, most of it in the 100 clock edges of each frame
+(signoff sim, six runs, 56 minutes of CPU time in all).
+
+3.11 Loop with the tap path open
+--------------------------------
+
+The loop bench runs with the tap shifter's input held at VDDC (tap_path = 1),
+as the decoder holds it after a valid tap frame, and with 100 MOhm and 20 pF
+on ATEST. The run gives no data unless the shifter has opened. Through the
+300 kOhm of the tap path the tester's 20 pF loads FB, whose source
+resistance is about 60 kOhm, with a pole near 22 kHz and a zero near 27 kHz.
+Above them the loop gain is about 1.6 dB lower. The doublet costs up to 4
+degrees of phase margin at 0.1 mA, where the unity-gain frequency lies near
+it, and up to 0.9 dB of gain margin at 10 mA. The table below compares the
+loop with the tap path closed and open (signoff sim of commit 72dfa3f, VIN at
+the corner's own supply, own rows tester_phase_margin and
+tester_gain_margin).
+
+=============  =====  ======  =================  =================
+Corner         VIN    Load    phase margin,      gain margin,
+                              closed and open    closed and open
+=============  =====  ======  =================  =================
+typical        3.3 V  0.1 mA  74.7, 70.7 deg     11.6, 12.4 dB
+typical        3.3 V  10 mA   74.0, 75.9 deg     12.2, 11.5 dB
+slow_cold      1.6 V  0.1 mA  72.1, 69.0 deg     12.0, 12.3 dB
+slow_cold      1.6 V  10 mA   72.0, 74.2 deg     12.5, 11.7 dB
+fast_hot       3.6 V  0.1 mA  78.3, 74.3 deg     11.2, 11.9 dB
+fast_hot       3.6 V  10 mA   78.2, 79.1 deg     11.2, 10.7 dB
+=============  =====  ======  =================  =================
+
+The smallest gain margin with the tap path open, 10.7 dB at fast_hot and
+10 mA, leaves 0.7 dB over the bound of 10 dB.
+
+
 4. Whole circuit
 ================
 

@@ -30,8 +30,8 @@ will.
      - blocks test_read
      - One select pair per path inside tm_mux, and one ATEST pull-down made
        as the NOR of the four selects.
-     - tm_mux netlist. The testmode bench that opens each path in turn is
-       not built yet (test_read is pending).
+     - tm_mux netlist, and the testmode bench, which opens each path in
+       turn through the decoder (test_read).
    * - R2
      - At power-up VDDC follows VOUT from 0 V, so every cross-coupled shifter
        resolves by mismatch. An open VREF path with the pull-down on holds
@@ -79,8 +79,10 @@ will.
      - risks test_read and the core supply in test mode
      - 300 kOhm in series in the tap path, and ATEST parked at IPARK into a
        copy of R3 before a path opens.
-     - tm_mux netlist. The loop and testmode runs with the tester attached
-       need the decoder and are not run yet.
+     - tm_mux netlist, the own rows tester_phase_margin and
+       tester_gain_margin (loop bench with the tap path open and the tester
+       attached), and the testmode bench at 10 mA, which prints the largest
+       VREF and VOUT shifts of each frame (design notes 3.10 and 3.11).
    * - R8
      - At VIN 3.6 V the pull-down and the shifter and switch PMOS devices
        would see 3.6 V of VGS against the rating of 3.3 V (SG13G2 Process
@@ -180,9 +182,10 @@ The start-up cases were run on the bandgap alone.
        closed, and IPARK always flows into its copy of R3. The switch wells
        now sit on VIN, and two NMOS diodes hold IBT before VLS rises.
      - tm_mux netlist and the own row supply_well_forward (supply bench,
-       pending for the tap in the dip to 0.3 V). The testmode comparison of
-       VREF before and after a path opens is not built yet (test_read is
-       pending).
+       pending for the tap in the dip to 0.3 V). The testmode bench compares
+       VREF at the start of each frame with VREF up to its read
+       (vref_shift) and reads the bias current against the IBT leg
+       (test_read).
 
 3. Findings of the review of the first cut
 ==========================================
