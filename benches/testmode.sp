@@ -60,16 +60,15 @@ cout  cap 0 1u
 * searches. This load carries iload above about 0.2 V, like the core.
 bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 40m))
 
-* tester pattern at the core level, 50 Ohm and 2 pF at each pin
+* tester pattern at the core level. The chip's pad buffers drive the port on
+* VDDC through about 500 Ohm. Nothing analog hangs on the pins and the
+* decoder's input load belongs to the logic, so the pins carry no capacitor,
+* which would double the time steps at the clock edges.
 .include test_pattern.inc
-rtck  tck_drive    tck    50
-rtdi  tdi_drive    tdi    50
-rten  ten_drive    ten    50
-rtrst trst_n_drive trst_n 50
-ctck  tck    0 2p
-ctdi  tdi    0 2p
-cten  ten    0 2p
-ctrst trst_n 0 2p
+rtck  tck_drive    tck    500
+rtdi  tdi_drive    tdi    500
+rten  ten_drive    ten    500
+rtrst trst_n_drive trst_n 500
 
 * tester pin: 20 pF throughout, the 100 MOhm meter for the voltage reads,
 * and the 0.5 V force, whose current is the bias read

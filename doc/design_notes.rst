@@ -492,10 +492,18 @@ the bound of 0 V and stays listed.
 The testmode bench reads VREF, the divider tap and the bias current at ATEST
 as a production tester does, on the whole circuit with the decoder
 (rtl/tm_decoder.sv) in Icarus under ngspice's d_cosim. The transient starts
-from the operating point at 10 mA, with VDDC on VOUT. The tester drives TCK,
-TDI, TEN and TRST_N at the corner's core level through 50 Ohm and 2 pF, with
-5 ns edges and a 10 MHz clock, and the decoder's outputs reach the shifters
-at VDDC through 2 kOhm. Its pin carries 20 pF throughout, the 100 MOhm meter
+from the operating point at 10 mA, with VDDC on VOUT. TCK, TDI, TEN and
+TRST_N reach the port at the corner's core level from the chip's pad
+buffers through 500 Ohm, with 5 ns edges and a 10 MHz clock, and the
+decoder's outputs reach the shifters at VDDC through 2 kOhm. The first cut
+put the tester's 50 Ohm and 2 pF straight on the pins. Each corner of a
+pin's waveform then cost about 30 time steps of the whole circuit, and each
+run took 8 to 10 minutes of CPU time. Nothing analog hangs on the pins, and
+the decoder's input load belongs to the logic in Icarus, so the pins now
+carry no capacitor. The first 4 us of a run (reset and the park frame) took
+3,499 time steps with 50 Ohm and 2 pF, 2,269 with 500 Ohm and 50 fF and
+1,094 with 500 Ohm alone (signoff sim of scratch copies, typical, VIN
+1.6 V). Its pin carries 20 pF throughout, the 100 MOhm meter
 for the voltage reads and the 0.5 V force for the current read. After a
 reset one frame is shifted for each path, and each read is taken at the end
 of its wait, just before the next frame starts. The table below gives the

@@ -143,37 +143,35 @@ proc plots::psr {spec out work} {
     "
 }
 
-proc plots::startup {spec out work} {
+# One transient of each corner at VIN 1.6 V, written for gnuplot, and its
+# plot clauses with the given column as y
+proc plots::corner_curves {spec out work bench suffix columns y} {
     variable corners
     variable labels
     set lines {}
     set index 0
     foreach corner $corners {
         incr index
-        set table [measure::table [file join [run_folder $spec startup ${corner}_iload_1m_vdd_1.6] startup.data]]
-        write_rows $work/startup_$corner.dat [transient_rows $table {vin vout}]
-        lappend lines "'$work/startup_$corner.dat' using 1:3 with lines ls $index title '[dict get $labels $corner]'"
+        set table [measure::table [file join [run_folder $spec $bench ${corner}_$suffix] $bench.data]]
+        write_rows $work/${bench}_$corner.dat [transient_rows $table $columns]
+        lappend lines "'$work/${bench}_$corner.dat' using 1:$y with lines ls $index title '[dict get $labels $corner]'"
     }
+    return [join $lines {, }]
+}
+
+proc plots::startup {spec out work} {
+    set curves [corner_curves $spec $out $work startup iload_1m_vdd_1.6 {vin vout} 3]
     gnuplot "
         set output '$out/startup.png'
         set xlabel 'time (us)'
         set ylabel 'VOUT (V)'
         set key bottom right
-        plot '$work/startup_typical.dat' using 1:2 with lines lc rgb '#999999' dt 2 title 'VIN', [join $lines {, }]
+        plot '$work/startup_typical.dat' using 1:2 with lines lc rgb '#999999' dt 2 title 'VIN', $curves
     "
 }
 
 proc plots::step {spec out work} {
-    variable corners
-    variable labels
-    set lines {}
-    set index 0
-    foreach corner $corners {
-        incr index
-        set table [measure::table [file join [run_folder $spec step ${corner}_vdd_1.6] step.data]]
-        write_rows $work/step_$corner.dat [transient_rows $table {vout iload}]
-        lappend lines "'$work/step_$corner.dat' using 1:2 with lines ls $index title '[dict get $labels $corner]'"
-    }
+    set curves [corner_curves $spec $out $work step vdd_1.6 {vout iload} 2]
     gnuplot "
         set output '$out/step.png'
         set xlabel 'time (us)'
@@ -181,7 +179,7 @@ proc plots::step {spec out work} {
         set y2label 'load (mA)'
         set y2tics
         set ytics nomirror
-        plot [join $lines {, }], \
+        plot $curves, \
              '$work/step_typical.dat' using 1:(\$3 * 1e3) axes x1y2 with lines lc rgb '#999999' dt 2 title 'load'
     "
 }

@@ -52,36 +52,14 @@ proc results::margin {value low high} {
 # Worst value of each row at each corner, and the least margin of the row
 proc results::table {path limits} {
     variable corners
-    if {![file readable $path]} {
-        error "no values $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not begin with the header of a values file"
-    }
-
     set worst [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: '$line' has [llength $fields] fields"
-        }
-        lassign $fields row where value unit netlist
-        if {![dict exists $limits $row]} {
-            error "$path: row $row has no limits"
-        }
-        if {![string is double -strict $value]} {
-            continue
-        }
-        set corner [lindex $where 0]
+    foreach {row corner value unit} [read_values $path $limits] {
         set low [dict get $limits $row min]
         set high [dict get $limits $row max]
         set slack [margin $value $low $high]
         set key [list $row $corner]
         if {![dict exists $worst $key] || $slack < [lindex [dict get $worst $key] 1]} {
-            dict set worst $key [list $value $slack $unit $netlist]
+            dict set worst $key [list $value $slack $unit]
         }
     }
 

@@ -23,11 +23,11 @@ the core supply is low.
  │ bg_amp  ├─────► └────────┘      └────────────┘      └────┬─────┘  │
  │ bg_start│ IBT, IPARK                                  FB, TAP     │
  └─────────┘                                                         │
- TCK TDI TEN TRST_N    ┌───────────┐   ┌──────────┐                  │
- (decoder not built) ─►│ tm_shift  ├──►│ tm_mux   ├── ATEST          │
-                       │ x4        │   │ 4 paths  │                  │
-                       └─────▲─────┘   └──────────┘        VDDC ◄────┘
-     tm_domain: VLS = 4 VREF from VIN, biased from IEA, and CLR while VDDC is low
+ TCK TDI TEN  ┌────────────┐  ┌──────────┐  ┌──────────┐             │
+ TRST_N ─────►│ tm_decoder ├─►│ tm_shift ├─►│ tm_mux   ├── ATEST     │
+              │ VDDC       │  │ x4       │  │ 4 paths  │             │
+              └─────▲──────┘  └────▲─────┘  └──────────┘             │
+                    └── CLR_N ─ tm_domain: VLS, CLR ── VDDC ◄────────┘
 ```
 
 Only bg_core is drawn. Its layout is typed out by `layout/bg_core.tcl` in
@@ -38,8 +38,17 @@ dummies at both ends. Every bench simulates the extracted core.
 
 ![bg_core layout](layout/bg_core.png)
 
-The test-mode decoder is not built yet. Until it is, every shifter input is
-tied to VSS in the top cell, so no test path can open.
+The test-mode decoder (`rtl/tm_decoder.sv`) is synthesisable
+SystemVerilog on VDDC. A valid 24-bit frame with the key 16'h5AC3 opens one
+of the four paths, and any other frame, TRST_N or CLR_N closes them all. The
+SPICE top cell `klareg` ties the decoder's outputs low, as they are in
+normal mode after reset, so every regulator bench runs with the test mode
+off. The testmode bench runs the decoder itself in Icarus under ngspice's
+d_cosim against the transistors, and the flow bench takes it through the
+kit's stock OpenROAD flow.
+
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics at
+each corner, the typical curves, the test port and the tester procedure.
 
 ## 2. Results by corner
 
@@ -145,7 +154,7 @@ block at the crossings of the specification's ranges, outside the sign-off.
 ## 4. Tools
 
 The project needs the tools below. They are on this machine and are not
-installed by `.ci/run`, apart from make and Tcl.
+installed by `.ci/run`, apart from make, Tcl and gnuplot.
 
 | Tool | Use |
 |------|-----|
@@ -154,8 +163,11 @@ installed by `.ci/run`, apart from make and Tcl.
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, OSDI libraries, Magic tech and cells, KLayout rule deck |
 | Magic 8.3 | `layout/bg_core.tcl`, the drawn bg_core |
 | Python with KLayout's module (`$PYTHON_EXE`) | `layout/rules.py` and `layout/picture.py` |
-| tclsh 8.6 | bench measurements, the results table and tests |
-| GNU make | `make bench`, `make layout`, `make test`, `make crossings`, `make split` |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | decoder and model benches, the decoder's image for d_cosim |
+| OpenROAD flow scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | `flow/run.tcl`, the decoder on ihp-sg13g2 standard cells |
+| tclsh 8.6 | bench measurements, the model fit, the results tables and tests |
+| gnuplot (Debian's gnuplot-nox) | `make plots`, the datasheet's curves |
+| GNU make | `make bench`, `make layout`, `make test`, `make plots`, `make crossings`, `make split` |
 
 `signoff` is the project's sign-off. The last line of `signoff run` states
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
