@@ -32,7 +32,7 @@ epath2 path2 0 vout 0 {tap_path}
 .include string_hints.inc
 .if (tap_path > 0.5)
 .nodeset v(xdut.xcore.sel2)={hint_vls} v(xdut.xcore.selb2)=0 v(xdut.xcore.xshift2.inb)=0
-+        v(xdut.xcore.xshift2.nset)=0 v(xdut.xcore.xshift2.set)=1.19
++        v(xdut.xcore.xshift2.nset)=1.19 v(xdut.xcore.xshift2.set)=1.19
 +        v(xdut.xcore.xmux.nnor3)=0 v(xdut.xcore.xmux.npd)=0 v(atest)=0.600
 .endif
 

@@ -49,7 +49,7 @@ let ibg = 2 * @n.xdut.xcore.xea.xmn_in.nsg13_hv_nmos[ids]
 echo "vout_op = $&vout_op"
 echo "ibg = $&ibg"
 
-tran 5n 20u
+tran 5n 20u 0 50n
 let vout = v(vout)
 let iload = i(vsense)
 wrdata step.data vout iload
