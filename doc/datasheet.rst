@@ -34,7 +34,7 @@ through a diode-loaded mirror. The output capacitor sets the dominant pole.
 The test multiplexer sits behind level shifters on the test-domain rail
 VLS, which the clear of tm_domain holds closed while VDDC is below 0.9 V.
 
-.. code-block:: none
+::
 
     VIN ─┬──────────────┬───────────────────┬──────────────────┐
          │              │                   │                  │
@@ -164,7 +164,7 @@ corner). The conditions of each row are in the sign-off configuration.
 =============================
 
 Every figure of this section comes from `signoff run signoff/klareg.toml`
-within the `.ci/run` of commit @CI@ in a clean clone. bg_core is simulated
+within the `.ci/run` of commit 96911c8 in a clean clone. bg_core is simulated
 from its extracted layout and every other block from its schematic with
 junction areas and estimated wire loads. Figures named as the model's come
 from the real-number model, fitted at the same corner.
@@ -174,9 +174,103 @@ from the real-number model, fitted at the same corner.
 
 The table below gives the main figures. Min and max are taken over every
 corner, supply, load and temperature at which the row runs, and typ is the
-figure at the typical corner.
+figure at the typical corner (the median of its runs, without mismatch).
 
-@MAIN@
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 8 8 8 6 10
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - VOUT, untrimmed
+     - every mismatch sample (30 at each corner), VIN 1.6 and 3.6 V, 0.1 and 10 mA, -40, 27 and 85 C
+     - 1.179
+     - 1.200
+     - 1.223
+     - V
+     - 1.164 to 1.236
+   * - dropout
+     - 10 mA, slow corner, -40 and 85 C, VOUT 1% under its value at VIN 2.5 V
+     - 0.185
+     -
+     - 0.203
+     - V
+     - max 0.3
+   * - phase margin
+     - 0.1 and 10 mA
+     - 72.0
+     - 74.4
+     - 78.3
+     - deg
+     - min 50
+   * - gain margin
+     - 0.1 and 10 mA, above three times the unity-gain frequency
+     - 11.2
+     - 11.9
+     - 12.5
+     - dB
+     - min 10
+   * - supply rejection
+     - 10 kHz, 10 mA, VIN 1.8 and 3.6 V
+     - 46.4
+     - 48.6
+     - 51.3
+     - dB
+     - min 40
+   * - undershoot
+     - 1 to 10 mA in 100 ns, on-chip node, VIN 1.6 V
+     - 5.94
+     - 6.47
+     - 7.18
+     - mV
+     - max 40
+   * - start-up time
+     - VIN 0 to 1.6 V in 10 us from all nodes at 0, 1 mA, VOUT within 1%
+     - 119.7
+     - 125.0
+     - 131.1
+     - us
+     - max 200
+   * - quiescent current
+     - typical, no load, test mode off, from all nodes at 0
+     -
+     - 47.2
+     -
+     - uA
+     - max 60
+   * - output noise (stretch)
+     - 10 Hz to 100 kHz, 10 mA, estimated from .noise
+     - 193
+     - 204
+     - 210
+     - uVrms
+     - max 60, not met
+   * - bandgap start-up time
+     - VIN 1.6 and 3.6 V in 10 us, VREF within its window
+     - 49.3
+     - 65.0
+     - 90.9
+     - us
+     - max 100
+   * - test read error
+     - VREF, tap and bias reads against their nodes, VIN 1.6 and 3.6 V
+     - 0.27
+     - 0.30
+     - 0.33
+     - %
+     - max 1
+   * - model error (model)
+     - largest VOUT difference over 27 points of VIN, load and temperature
+     - 0.29
+     - 0.29
+     - 0.31
+     - mV
+     - max 3
 
 5.2 Every row by corner
 -----------------------
@@ -187,7 +281,601 @@ by `tclsh doc/results.tcl --characteristics` from the run's
 `spec/values.csv`. The rows of the specification and the project's own rows
 stand together. A row missing from a corner does not run there.
 
-@CHARACTERISTICS@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Corner
+     - Runs
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vout_typical
+     - 1.164 to 1.236
+     - typical
+     - 2
+     - 1.197
+     - 1.2
+     - 1.204
+     - V
+   * - vout_corners
+     - 1.164 to 1.236
+     - typical
+     - 4
+     - 1.196
+     - 1.2
+     - 1.204
+     - V
+   * -
+     -
+     - slow_cold
+     - 4
+     - 1.201
+     - 1.204
+     - 1.207
+     - V
+   * -
+     -
+     - fast_hot
+     - 4
+     - 1.19
+     - 1.195
+     - 1.2
+     - V
+   * - vout_mismatch
+     - 1.164 to 1.236
+     - typical
+     - 360
+     - 1.184
+     - 1.198
+     - 1.216
+     - V
+   * -
+     -
+     - slow_cold
+     - 360
+     - 1.191
+     - 1.204
+     - 1.223
+     - V
+   * -
+     -
+     - fast_hot
+     - 360
+     - 1.179
+     - 1.194
+     - 1.211
+     - V
+   * - dropout
+     - max 0.3
+     - slow_cold
+     - 2
+     - 0.1852
+     - 0.194
+     - 0.2028
+     - V
+   * - phase_margin
+     - min 50
+     - typical
+     - 2
+     - 74.05
+     - 74.38
+     - 74.7
+     - deg
+   * -
+     -
+     - slow_cold
+     - 2
+     - 71.99
+     - 72.04
+     - 72.09
+     - deg
+   * -
+     -
+     - fast_hot
+     - 2
+     - 78.15
+     - 78.21
+     - 78.26
+     - deg
+   * - psr
+     - min 40
+     - typical
+     - 2
+     - 47.9
+     - 48.58
+     - 49.25
+     - dB
+   * -
+     -
+     - slow_cold
+     - 2
+     - 46.39
+     - 47.66
+     - 48.93
+     - dB
+   * -
+     -
+     - fast_hot
+     - 2
+     - 49.5
+     - 50.41
+     - 51.32
+     - dB
+   * - undershoot
+     - max 0.04
+     - typical
+     - 1
+     - 0.006471
+     - 0.006471
+     - 0.006471
+     - V
+   * -
+     -
+     - slow_cold
+     - 1
+     - 0.005938
+     - 0.005938
+     - 0.005938
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 0.007178
+     - 0.007178
+     - 0.007178
+     - V
+   * - startup
+     - max 200
+     - typical
+     - 1
+     - 125
+     - 125
+     - 125
+     - us
+   * -
+     -
+     - slow_cold
+     - 1
+     - 131.1
+     - 131.1
+     - 131.1
+     - us
+   * -
+     -
+     - fast_hot
+     - 1
+     - 119.7
+     - 119.7
+     - 119.7
+     - us
+   * - iq
+     - max 60
+     - typical
+     - 1
+     - 47.22
+     - 47.22
+     - 47.22
+     - uA
+   * - noise
+     - max 60 (stretch)
+     - typical
+     - 1
+     - 204.5
+     - 204.5
+     - 204.5
+     - uV
+   * -
+     -
+     - slow_cold
+     - 1
+     - 193.3
+     - 193.3
+     - 193.3
+     - uV
+   * -
+     -
+     - fast_hot
+     - 1
+     - 210.5
+     - 210.5
+     - 210.5
+     - uV
+   * - bg_phase_margin
+     - min 50
+     - typical
+     - 1
+     - 64.48
+     - 64.48
+     - 64.48
+     - deg
+   * -
+     -
+     - slow_cold
+     - 1
+     - 66
+     - 66
+     - 66
+     - deg
+   * -
+     -
+     - fast_hot
+     - 1
+     - 62.04
+     - 62.04
+     - 62.04
+     - deg
+   * - bg_startup
+     - max 100
+     - typical
+     - 2
+     - 51.59
+     - 65.02
+     - 78.44
+     - us
+   * -
+     -
+     - slow_cold
+     - 2
+     - 65.02
+     - 77.95
+     - 90.87
+     - us
+   * -
+     -
+     - fast_hot
+     - 2
+     - 49.34
+     - 62.12
+     - 74.89
+     - us
+   * - bg_startup_off
+     - max 0.1
+     - typical
+     - 2
+     - 5.129e-07
+     - 8.023e-07
+     - 1.092e-06
+     - uA
+   * -
+     -
+     - slow_cold
+     - 2
+     - 7.038e-11
+     - 1.18e-10
+     - 1.655e-10
+     - uA
+   * -
+     -
+     - fast_hot
+     - 2
+     - 0.0001066
+     - 0.0001517
+     - 0.0001968
+     - uA
+   * - test_read
+     - max 1
+     - typical
+     - 2
+     - 0.3007
+     - 0.3031
+     - 0.3056
+     - %
+   * -
+     -
+     - slow_cold
+     - 2
+     - 0.3275
+     - 0.33
+     - 0.3325
+     - %
+   * -
+     -
+     - fast_hot
+     - 2
+     - 0.2742
+     - 0.2765
+     - 0.2788
+     - %
+   * - model_error
+     - max 3
+     - typical
+     - 1
+     - 0.2906
+     - 0.2906
+     - 0.2906
+     - mV
+   * -
+     -
+     - slow_cold
+     - 1
+     - 0.3148
+     - 0.3148
+     - 0.3148
+     - mV
+   * -
+     -
+     - fast_hot
+     - 1
+     - 0.3133
+     - 0.3133
+     - 0.3133
+     - mV
+   * - decoder_failures
+     - max 0
+     - typical
+     - 1
+     - 0
+     - 0
+     - 0
+     - count
+   * - decoder_checks
+     - min 200
+     - typical
+     - 1
+     - 6981
+     - 6981
+     - 6981
+     - count
+   * - flow_setup
+     - min 0
+     - typical
+     - 1
+     - 13.51
+     - 13.51
+     - 13.51
+     - ns
+   * - flow_hold
+     - min 0
+     - typical
+     - 1
+     - 0.13
+     - 0.13
+     - 0.13
+     - ns
+   * - flow_violations
+     - max 0
+     - typical
+     - 1
+     - 0
+     - 0
+     - 0
+     - count
+   * - loop_gain_margin
+     - min 10
+     - typical
+     - 2
+     - 11.57
+     - 11.9
+     - 12.22
+     - dB
+   * -
+     -
+     - slow_cold
+     - 2
+     - 11.97
+     - 12.25
+     - 12.53
+     - dB
+   * -
+     -
+     - fast_hot
+     - 2
+     - 11.15
+     - 11.16
+     - 11.16
+     - dB
+   * - tester_phase_margin
+     - min 50
+     - typical
+     - 2
+     - 70.66
+     - 73.25
+     - 75.85
+     - deg
+   * -
+     -
+     - slow_cold
+     - 2
+     - 69.04
+     - 71.62
+     - 74.2
+     - deg
+   * -
+     -
+     - fast_hot
+     - 2
+     - 74.27
+     - 76.67
+     - 79.08
+     - deg
+   * - tester_gain_margin
+     - min 10
+     - typical
+     - 2
+     - 11.49
+     - 11.95
+     - 12.41
+     - dB
+   * -
+     -
+     - slow_cold
+     - 2
+     - 11.67
+     - 11.97
+     - 12.28
+     - dB
+   * -
+     -
+     - fast_hot
+     - 2
+     - 10.69
+     - 11.27
+     - 11.86
+     - dB
+   * - bg_started
+     - min 1
+     - typical
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - slow_cold
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - fast_hot
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * - bg_startup_mismatch
+     - max 100
+     - slow_cold
+     - 30
+     - 76.24
+     - 91.04
+     - 109.8
+     - us
+   * - bg_startup_off_mismatch
+     - max 0.1
+     - slow_cold
+     - 30
+     - 5.451e-11
+     - 6.884e-11
+     - 1.007e-10
+     - uA
+   * - bg_slow_ramp
+     - min 1
+     - typical
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - slow_cold
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - fast_hot
+     - 2
+     - 1
+     - 1
+     - 1
+     - count
+   * - bg_slow_ramp_peak
+     - max 0.65
+     - typical
+     - 2
+     - 0.6005
+     - 0.6007
+     - 0.6008
+     - V
+   * -
+     -
+     - slow_cold
+     - 2
+     - 0.6027
+     - 0.6117
+     - 0.6206
+     - V
+   * -
+     -
+     - fast_hot
+     - 2
+     - 0.5976
+     - 0.5977
+     - 0.5979
+     - V
+   * - bg_slow_ramp_off
+     - max 0.1
+     - typical
+     - 2
+     - 5.129e-07
+     - 8.023e-07
+     - 1.092e-06
+     - uA
+   * -
+     -
+     - slow_cold
+     - 2
+     - 7.038e-11
+     - 1.18e-10
+     - 1.655e-10
+     - uA
+   * -
+     -
+     - fast_hot
+     - 2
+     - 0.0001066
+     - 0.0001517
+     - 0.0001968
+     - uA
+   * - startup_preset_closed
+     - max 0
+     - typical
+     - 1
+     - 0
+     - 0
+     - 0
+     - count
+   * -
+     -
+     - slow_cold
+     - 1
+     - 0
+     - 0
+     - 0
+     - count
+   * -
+     -
+     - fast_hot
+     - 1
+     - 0
+     - 0
+     - 0
+     - count
+   * - startup_preset_settled
+     - min 1
+     - typical
+     - 1
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - slow_cold
+     - 1
+     - 1
+     - 1
+     - 1
+     - count
+   * -
+     -
+     - fast_hot
+     - 1
+     - 1
+     - 1
+     - 1
+     - count
 
 5.3 Model
 ---------
@@ -197,7 +885,7 @@ and the divider tap against VIN, load and temperature, with the view of
 the test pad for each select. VOUT is the lower of the regulated level and
 the supply less the drop across the fully-on pass device:
 
-.. code-block:: none
+::
 
    VOUT = min(D (VREF + VOS(T) + KV(T) (VIN - 2.5 V) - KI(T) sqrt(ILOAD)),
               VIN - ILOAD RON (1 + TCR (T - 27 C)))
@@ -208,7 +896,45 @@ and the pass resistance RON from block runs at the corner, and compares the
 model with the whole circuit at 27 points (VIN 1.6, 2.5 and 3.6 V, 0.1, 1
 and 10 mA, -40, 27 and 85 C). The table below gives its fitted figures.
 
-@MODEL@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - model error (largest VOUT difference)
+     - 0.291 mV
+     - 0.315 mV
+     - 0.313 mV
+   * - VOUT on transistors over the 27 points
+     - 1.1939 to 1.2042 V
+     - 1.2011 to 1.2119 V
+     - 1.1896 to 1.2002 V
+   * - VREF at -40, 27 and 85 C, VIN 2.5 V
+     - 0.5999, 0.6003, 0.5999 V
+     - 0.6024, 0.6036, 0.6039 V
+     - 0.5983, 0.5983, 0.5974 V
+   * - divider gain D
+     - 2.000
+     - 2.000
+     - 2.000
+   * - offset on VOUT at 27 C
+     - 4.04 mV
+     - 3.92 mV
+     - 4.19 mV
+   * - load term on VOUT at 10 mA, 27 C
+     - 8.21 mV
+     - 8.48 mV
+     - 7.96 mV
+   * - line term on VOUT at 27 C
+     - 0.263 mV/V
+     - 0.271 mV/V
+     - 0.258 mV/V
+   * - pass resistance in dropout, 27 C, and its coefficient
+     - 10.95 Ohm, 1334 ppm/K
+     - 13.31 Ohm, 1035 ppm/K
+     - 9.27 Ohm, 1546 ppm/K
 
 6. Typical curves
 =================
@@ -274,18 +1000,44 @@ is closed and ATEST is pulled to VSS. The table below gives the frame.
      - 0 park, 1 VREF, 2 divider tap, 3 bias current
 
 The port's timing is that of the routed decoder (flow bench): TCK up to
-25 MHz, with TDI and TEN moved on the falling TCK edge. The table below gives the
-slack of the routed block at the slow corner (1.08 V, 125 C) and the fast
+25 MHz, with TDI and TEN moved on the falling TCK edge. The table below
+gives the slack of the routed block at the slow corner (1.08 V, 125 C) and the fast
 corner (1.32 V, -40 C) with a 5% derate, for inputs that arrive up to
 5 ns after the falling edge.
 
-@TIMING@
+.. list-table::
+   :header-rows: 1
 
-A valid frame opens its path within one TCK period of the apply edge. The
-level shifters and the multiplexer then switch within about 1 us. The
-decoder bench checks every valid frame, frames of other lengths, every
-single-bit error of the key, nonzero reserved and trim bits, frames cut by
-TRST_N or CLR_N, and 300 random frames: @DECODER@.
+   * - Check
+     - Endpoint
+     - Slow
+     - Fast
+   * - setup
+     - TEN to frame[19]
+     - 13.507 ns
+     - 14.270 ns
+   * - hold
+     - PATH[1] to itself
+     - 0.381 ns
+     - 0.130 ns
+   * - recovery
+     - CLR_N to PATH[2]
+     - 13.686 ns
+     - 14.345 ns
+   * - removal
+     - TRST_N to frame[9]
+     - 15.174 ns
+     - 15.035 ns
+
+Detailed routing ended with no violation and check_antennas found no
+violating pin. The flow's `make lvs` fails as installed and is not run.
+
+The decoder's outputs change on the apply edge, and the settling of each
+path on transistors is given with the tester procedure. The decoder bench
+checks every valid frame, frames of other lengths, every single-bit error
+of the key, nonzero reserved and trim bits, frames cut by TRST_N or CLR_N,
+and 300 random frames. It made 6,981 checks with no failure in the same
+run.
 
 8. Tester procedure
 ===================
@@ -306,14 +1058,57 @@ the meter switched out.
    ATEST 0.5 us after the apply edge, never before it, because the force on
    an open tap path would pull FB through 300 kOhm. Wait 10 us and read the
    current that the force sinks.
-6. Remove the force and pull TRST_N low. Every path closes and ATEST returns
-   to VSS.
+6. Remove the force and pull TRST_N low. Every path closes, and ATEST is
+   pulled to VSS as in normal mode. This step is checked by the decoder
+   bench, not by the testmode run.
 
 The table below gives each read with its wait, the settling time that the
 testmode bench measured (to 0.1% of the read value), the expected value and
 its limit.
 
-@TESTER@
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 10 16 14 24
+
+   * - Read
+     - Frame
+     - Tester
+     - Wait
+     - Settling (bench)
+     - Expected
+     - Limit
+   * - none
+     - 24'h5AC300
+     - meter
+     - 100 us
+     - 92 to 96 us
+     - near VREF
+     - no read
+   * - VREF
+     - 24'h5AC301
+     - meter
+     - 30 us
+     - 0 to 6.2 us
+     - 0.599 V
+     - 0.582 to 0.618 V
+   * - tap
+     - 24'h5AC302
+     - meter
+     - 30 us
+     - 0 to 7.3 us
+     - 0.596 V
+     - 0.582 to 0.618 V
+   * - bias
+     - 24'h5AC303
+     - force 0.5 V
+     - 10 us
+     - 0.6 us
+     - 1.43 uA
+     - 1.14 to 1.71 uA
+
+The expected values are those at the typical corner. Over the corners the
+testmode bench read VREF from 0.596 to 0.601 V, the tap from 0.593 to
+0.599 V and the bias current from 1.316 to 1.561 uA.
 
 The VREF and tap limits are the window that VOUT must hold, divided by the
 divider gain of two. The tap reads about 0.3% low, because the meter draws
@@ -344,4 +1139,17 @@ The rows below are not met yet and stand in `signoff/pending`, with their
 best figures and recorded attempts. Every row of the specification is met,
 apart from the noise stretch.
 
-@OPEN@
+* bg_startup_mismatch: 3 of 30 mismatch samples at slow_cold, VIN 1.6 V
+  start in more than 100 us (worst 109.8 us), two attempts recorded.
+* supply_vout_peak, supply_vref_peak, supply_recovery and
+  supply_well_forward: 7 of 12 runs of the ramp and dip bench stop with
+  "timestep too small" in the npn array. In the 5 that finish VOUT peaks at
+  1.197 to 1.210 V, VREF at 0.621 to 0.6501 V, recovery takes 109.9 and
+  121.3 us, and the tap stands 0.266 to 0.279 V above the test-mux wells
+  in the dip to 0.3 V.
+* device_gate, device_vce and device_reverse_vbe: both runs at VIN 3.6 V
+  stop at 1.301 ms. Up to the stop the first kick device of bg_startup sees
+  3.60 V across its gate, over the 3.3 V rating, with three attempts
+  recorded.
+* The noise stretch (193 to 210 uVrms against 60) waits for the VREF
+  low-pass.

@@ -239,7 +239,7 @@ failed until its nodes were hinted (signoff sim and plain ngspice on
 scratch copies). The item high_state stays open.
 
 1.20 Kick gates on a bias that follows VIN
------------------------------------------
+------------------------------------------
 
 The devices bench read 3.60 V across the gate of the first kick device at
 fast_hot and slow_cold (.ci/run of 7e49fff): with the gates on NB, which is
@@ -951,6 +951,47 @@ one set of benches (commits c364269 and 838607e, between which only
 documents changed) used 168 and 188 CPU minutes, so the figure varies by
 about 10% between runs on this machine.
 
+4.16 CPU time with the test reads
+---------------------------------
+
+The .ci/run of commit 4accffc, the first with the model, decoder, flow and
+testmode benches, used 183.5 minutes of CPU time in a clean clone (26 min
+21 s of wall time), over the 3 hours. Summed over their runs, the testmode
+bench took 30.6 minutes, the loop bench 8.0 (12 runs), the step bench 5.5
+and the model bench 3.7. The vout, supply and bgstart benches took 10 to
+15% more than in the .ci/run of commit c946e7c, with more runs sharing the
+cores.
+
+The six loop runs with the tap path open took 54 to 172 s each against
+10 s, because every operating point fell back on gmin and source stepping.
+Their hints held the set node of the tap shifter at 0 V, where it sits at
+VDDC once the shifter's input is high. With the hint at VDDC the six runs
+converged by Newton and took 26 s in all, with the same figures (signoff
+sim of a scratch copy).
+
+The step bench ran its 20 us at the 5 ns step of its first argument, 4,107
+time points a run. It now allows 50 ns between the breakpoints of its load
+edges, 530 time points, and reads 6.47, 5.94 and 7.18 mV of undershoot
+against 6.50, 5.89 and 7.13 mV (signoff sim of a scratch copy, typical,
+slow_cold and fast_hot).
+
+A testmode run takes 4,400 to 4,800 time steps of the whole circuit. Each
+shifted TCK cycle costs 22, because every corner of the clock's waveform is
+a breakpoint after which ngspice restarts with a tenth of the next interval
+(note 3.10), and the switching after each apply edge about 500. A frame is
+24 bits, and the park frame must come before the VREF read (note 3.10), so
+neither count can fall further.
+
+The .ci/run of commit 96911c8 used 161 minutes of CPU time and 23 minutes
+25 seconds of wall time. Its testmode runs took 29.9 minutes, the loop runs
+2.1 and the step runs 1.0. In that run 3 of the 12 supply runs finished,
+against 5 in the .ci/run of commit c946e7c. The runs at fast_hot, VIN 1.6 V
+now stop at 1.654 ms on the return from the 0.3 V dip. Between the two
+commits tm_mux gained a park replica unit and CLR_N became a port of
+klareg_open, and every operating-point figure of the regulator stayed the
+same to the printed digits, so the stops of note 4.13 moved with the
+changed matrix.
+
 5. Layout
 =========
 
@@ -1077,7 +1118,7 @@ at most 3 mV).
 VOUT is the lower of the regulated level and the supply less the drop across
 the fully-on pass device:
 
-.. code-block:: none
+::
 
    VOUT = min(D (VREF + VOS(T) + KV(T) (VIN - 2.5 V) - KI(T) sqrt(ILOAD)),
               VIN - ILOAD RON (1 + TCR (T - 27 C)))

@@ -174,6 +174,7 @@ proc plots::step {spec out work} {
     set curves [corner_curves $spec $out $work step vdd_1.6 {vout iload} 2]
     gnuplot "
         set output '$out/step.png'
+        set key outside bottom center horizontal
         set xlabel 'time (us)'
         set ylabel 'VOUT (V)'
         set y2label 'load (mA)'
