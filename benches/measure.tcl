@@ -138,9 +138,9 @@ proc measure::decibels {re im} {
 # the unity-gain frequency, whose negative is the gain margin. The loop gain
 # must be signed so that negative feedback gives a positive real number at the
 # lowest frequency.
-proc measure::loop_figures {freqs res ims} {
+# Gain in dB and phase in degrees, unwrapped from the first point on
+proc measure::gain_phase {res ims} {
     variable pi
-    set count [llength $freqs]
     set gains {}
     set phases {}
     set previous 0.0
@@ -159,6 +159,12 @@ proc measure::loop_figures {freqs res ims} {
         set previous [expr {$raw + $turns}]
         lappend phases $previous
     }
+    return [list $gains $phases]
+}
+
+proc measure::loop_figures {freqs res ims} {
+    set count [llength $freqs]
+    lassign [gain_phase $res $ims] gains phases
 
     if {[lindex $gains 0] <= 0} {
         error "the loop gain is below unity at the lowest frequency"

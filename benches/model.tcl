@@ -205,23 +205,30 @@ bload vout 0 i = {iload} * (1 - exp(-max(v(vout), 0) / 40m))
 .option rshunt=1e13
 }
 
-set text [deck_head "regulator path"]
-append text $path_circuit $control_head
+# One session of the path, a point for each {temp vin iload vref iea}
+proc run_path {name title points vectors} {
+    global path_circuit control_head
+    set text [deck_head $title]
+    append text $path_circuit $control_head
+    foreach point $points {
+        lassign $point temp vin iload vref iea
+        append text [point_lines $temp $vin [dict create iload $iload vref_in $vref iea_in $iea]]
+        append text [print_lines [list $temp $vin $iload] $vectors]
+    }
+    append text ".endc\n.end\n"
+    return [run_deck $name $text [dict keys $vectors]]
+}
+
+set points {}
 foreach temp $temps {
     foreach vin $supplies {
         set reference [dict get $bandgap [list $temp $vin]]
         foreach iload $loads {
-            append text [point_lines $temp $vin [dict create iload $iload \
-                vref_in [dict get $reference vref] iea_in [dict get $reference iea]]]
-            append text [print_lines [list $temp $vin $iload] {
-                vout v(vout)
-                fb   v(fb)
-            }]
+            lappend points [list $temp $vin $iload [dict get $reference vref] [dict get $reference iea]]
         }
     }
 }
-append text ".endc\n.end\n"
-set path [run_deck path $text {vout fb}]
+set path [run_path path "regulator path" $points {vout v(vout) fb v(fb)}]
 
 set records {}
 dict for {key values} $path {
@@ -245,19 +252,12 @@ set params [dict merge $params $result]
 # that the target lies above VIN and the loop saturates. The amplifier
 # inputs then sit where they sit in dropout, whatever the divider.
 set dropout_vref [expr {($dropout_vin + $dropout_margin) / [dict get $params DIVIDER]}]
-set text [deck_head "pass device in dropout"]
-append text $path_circuit $control_head
+set points {}
 foreach temp $temps {
     set reference [dict get $bandgap [list $temp 1.6]]
-    append text [point_lines $temp $dropout_vin [dict create iload $dropout_load \
-        vref_in [format %.6f $dropout_vref] iea_in [dict get $reference iea]]]
-    append text [print_lines [list $temp $dropout_vin $dropout_load] {
-        vin_pin v(vin)
-        vout    v(vout)
-    }]
+    lappend points [list $temp $dropout_vin $dropout_load [format %.6f $dropout_vref] [dict get $reference iea]]
 }
-append text ".endc\n.end\n"
-set dropout [run_deck dropout $text {vin_pin vout}]
+set dropout [run_path dropout "pass device in dropout" $points {vin_pin v(vin) vout v(vout)}]
 
 set records {}
 dict for {key values} $dropout {

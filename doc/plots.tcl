@@ -23,26 +23,11 @@ namespace eval plots {
 
 # Loop gain in dB and unwrapped phase in degrees, one row a frequency
 proc plots::loop_rows {table} {
-    set freqs [measure::scale $table]
-    set res [measure::column $table loopgain]
-    set ims [measure::column $table loopgain:im]
+    lassign [measure::gain_phase [measure::column $table loopgain] \
+                 [measure::column $table loopgain:im]] gains phases
     set rows {}
-    set previous 0.0
-    set turns 0.0
-    set first 1
-    foreach f $freqs re $res im $ims {
-        set raw [expr {atan2($im, $re) * 180.0 / $measure::pi}]
-        if {!$first} {
-            set step [expr {$raw + $turns - $previous}]
-            if {$step > 180.0} {
-                set turns [expr {$turns - 360.0}]
-            } elseif {$step < -180.0} {
-                set turns [expr {$turns + 360.0}]
-            }
-        }
-        set first 0
-        set previous [expr {$raw + $turns}]
-        lappend rows [list $f [measure::decibels $re $im] $previous]
+    foreach f [measure::scale $table] gain $gains phase $phases {
+        lappend rows [list $f $gain $phase]
     }
     return $rows
 }
