@@ -32,7 +32,7 @@ SPICE netlists, and the decoder is synthesisable SystemVerilog.
 The bandgap feeds the error amplifier, which drives the PMOS pass device
 through a diode-loaded mirror. The output capacitor sets the dominant pole.
 The test multiplexer sits behind level shifters on the test-domain rail
-VLS, which the clear of tm_domain holds closed while VDDC is below 0.9 V.
+VLS, which the clear of tm_domain holds closed while VDDC is low.
 
 ::
 
@@ -976,7 +976,10 @@ rising edge of TCK. On the first rising TCK edge after TEN falls the frame
 is applied. A frame opens its path only if exactly 24 bits were shifted,
 the key is 16'h5AC3 and the reserved and trim bits are zero. Any other
 frame closes every path. TRST_N, low, closes every path at once, and so does
-the clear of tm_domain while VDDC is below 0.9 V. In normal mode every path
+the clear of tm_domain while VDDC is low. The clear was seen to let go at
+VDDC of 0.72 V (fast_hot), 0.80 V (typical) and 0.89 V (slow_cold) in a
+scratch run of the supply ramp with the decoder in d_cosim (design notes
+8.4). In normal mode every path
 is closed and ATEST is pulled to VSS. The table below gives the frame.
 
 .. list-table::

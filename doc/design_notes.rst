@@ -1447,3 +1447,34 @@ leaves them 15 ns of the period. Detailed routing ended with no violation
 and check_antennas found no violating pin. The block has 139 cells (34
 registers, 15 clock buffers and inverters and 16 repair buffers) at 30%
 utilization of the core.
+
+8.4 Decoder through supply ramps and dips
+-----------------------------------------
+
+The decoder was run once on the transistors through the ramp and dips of
+the supply bench (benches/supply_events.inc), from all nodes at 0, in d_cosim
+as in the testmode bench, with the port idle and TRST_N tied high through
+500 Ohm to VDDC so that only CLR_N could reset it. The deck was a scratch
+copy of the supply bench and is not part of the project. The table below
+gives what signoff sim of it read at 1 mA on commit afc7adc.
+
+=========================  ===========  ===========  ===========
+Figure                     typical,     slow_cold,   fast_hot,
+                           VIN 1.6 V    VIN 1.6 V    VIN 3.6 V
+=========================  ===========  ===========  ===========
+run length                 2.456 ms     1.654 ms     1.301 ms
+decoder outputs            0 V          0 V          0 V
+highest shifter output     0.149 V      0.164 V      0.105 V
+VDDC as CLR_N released     0.80 V       0.89 V       0.72 V
+highest ATEST              0.259 V      0.136 V      0.482 V
+=========================  ===========  ===========  ===========
+
+The decoder's outputs never left 0 and never went unknown (the output bridge
+would show an unknown as half of VDDC), and no shifter output rose near the
+mux thresholds. The slow_cold and fast_hot runs stopped with timestep too
+small at the stops of the supply bench (note 4.16), after the first ramp and
+the 0.6 V dip. The clear lets go of the decoder with VDDC between 0.72 and
+0.89 V, lowest at the fast corner. TEN is low then, so the released
+registers keep their reset state. ATEST rises while VLS is low, on the
+first ramp and on the return from a dip, because the pull-down's gate comes
+from the NOR on VLS. That matters to no read, which always follows a frame.

@@ -42,7 +42,10 @@ will.
      - startup row, and the own rows startup_preset_closed and
        startup_preset_settled (every shifter preset open by .ic). The
        preset drains into VLS, which starts at 0 V, so a shifter latched
-       open at full VLS is not shown yet (listed as preset_strength).
+       open at full VLS is not shown yet (listed as preset_strength). The
+       decoder bench checks the reset by CLR_N alone at power-up, and a
+       scratch run of the supply events with the decoder in d_cosim kept
+       every decoder output at 0 (design notes 8.4).
    * - R3
      - The bandgap's mirror legs source current, while the PMOS tail of
        ldo_ea needs a sunk reference, so the tail and VOUT were 0.
