@@ -990,7 +990,9 @@ now stop at 1.654 ms on the return from the 0.3 V dip. Between the two
 commits tm_mux gained a park replica unit and CLR_N became a port of
 klareg_open, and every operating-point figure of the regulator stayed the
 same to the printed digits, so the stops of note 4.13 moved with the
-changed matrix.
+changed matrix. The .ci/run of commit 2e0ab96, with two procs shared and
+documents changed, gave the same values file and used 172 minutes of CPU
+time in 25 minutes 19 seconds, 7% more than that of 96911c8.
 
 5. Layout
 =========

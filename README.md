@@ -224,8 +224,11 @@ cores.
 The spec check of klareg.toml took 21 minutes (1,243 s), and the whole of
 `.ci/run` 23 minutes 25 seconds of wall time and 161 minutes of CPU time
 (user plus system, summed over every process), which `.ci/run` prints at
-its end. A run on two cores must stay within CI's 120 minutes, so the CPU
-time is held under 3 hours (design notes 4.16). Nine supply runs and both
+its end. The .ci/run of commit 2e0ab96 gave the same figures in 25 minutes
+19 seconds and 172 minutes of CPU time, within the spread of about 10%
+between runs on this machine (design notes 4.15). A run on two cores must
+stay within CI's 120 minutes, so the CPU time is held under 3 hours (design
+notes 4.16). Nine supply runs and both
 devices runs stop early with "timestep too small", so those benches will
 take longer once they run through.
 
