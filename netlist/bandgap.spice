@@ -8,12 +8,12 @@
 * ------------------------------------------------------------------------------
 * Bandgap with the mirror gate split
 * ------------------------------------------------------------------------------
-* PGO is the amplifier output, PGI the mirror gates. bandgap joins them and
+* PGO is the amplifier output, PGI the mirror and start-up sense gates. bandgap joins them and
 * the loop bench breaks the loop between them.
 .subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI
 xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
 xamp     VIN VSS NA NB PGO IAMP bg_amp
-xstart   VIN VSS PGO NB NT VREF bg_startup
+xstart   VIN VSS PGO PGI NB NT VREF bg_startup
 
 * Dominant pole of the loop. The cap also holds the mirror gates to VIN.
 xcomp    PGO VIN cap_cmim w=127u l=127u

@@ -1,13 +1,13 @@
 * ------------------------------------------------------------------------------
 * bg_startup.spice    bandgap start-up, current-ratio release
 * ------------------------------------------------------------------------------
-.subckt bg_startup VIN VSS PG NB NT VREF
+.subckt bg_startup VIN VSS PG PGS NB NT VREF
 
 * ------------------------------------------------------------------------------
 * Sense leg
 * ------------------------------------------------------------------------------
 * A quarter of a core mirror unit into NS
-xmp_sense  NS     PG    VIN    VIN  sg13_hv_pmos w=2u   l=20u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmp_sense  NS     PGS   VIN    VIN  sg13_hv_pmos w=2u   l=20u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Bipolar sink
@@ -23,7 +23,7 @@ xqk4       kc     NB    NT     VSS  npn13G2 selft=0
 
 * The cascode holds QK's collector two NMOS diodes less one VGS above VSS,
 * which keeps its VCE near 0.5 V and under BVCEO at any VIN.
-xmp_casb   vc     PG    VIN    VIN  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmp_casb   vc     PGS   VIN    VIN  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmn_casb1  vc     vc    vcm    VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmn_casb2  vcm    vcm   VSS    VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 xmn_casc   nq     vc    kc     VSS  sg13_hv_nmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
