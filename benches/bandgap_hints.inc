@@ -23,15 +23,3 @@
 +        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.945+0.000563*hint_dt+0.0386*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xamp.tail)={0.2265-0.00052*hint_dt+0.029*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
-+        v(xdut.xcore.xbandgap.xopen.xstart.ns)={0.034+0.00014*hint_dt+0.0079*(hint_vin-1.6)} v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0
-+        v(xdut.xcore.xbandgap.xopen.xstart.nq)={hint_vin-0.864+0.00111*hint_dt+0.0443*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.ninj)={hint_vin-1.018+0.000495*hint_dt+0.0394*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick1)={0.965*hint_vin+0.048}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick2)={0.928*hint_vin+0.098}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick3)={0.889*hint_vin+0.151}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick4)={0.847*hint_vin+0.209}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick5)={0.801*hint_vin+0.271}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick6)={0.750*hint_vin+0.339}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick7)={0.692*hint_vin+0.416}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick8)={0.624*hint_vin+0.506}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kick9)={hint_vin-0.129-0.0011*hint_dt-0.463*(hint_vin-1.6)-0.017*hint_process-0.010*hint_process*(hint_vin-1.6)}

@@ -7,16 +7,3 @@
 .ic v(xdut.xcore.xbandgap.xopen.xamp.nmir)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.tail)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.amp_s)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick1)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick2)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick3)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick4)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick5)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick6)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick7)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick8)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.kick9)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.ninj)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.nq)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.ns)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.nsrc)=0

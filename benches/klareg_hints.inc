@@ -14,9 +14,9 @@
 * temperature through hint_process and hint_dt (bandgap_hints.inc).
 .param hint_vls     = {min(hint_vin - 0.01, 2.45)}
 
-* bandgap: the shared part, then the core's emitter, base and diode nodes
-* and the start-up's sense nodes, which the regulator's operating point at
-* the slow corner needs and which stall the bandgap bench's at -40 C
+* bandgap: the shared part, then the core's emitter, base and diode nodes,
+* which the regulator's operating point at the slow corner needs and which
+* stall the bandgap bench's at -40 C
 .include bandgap_hints.inc
 .nodeset v(xdut.xcore.xbandgap.xopen.nt)=0.203 v(xdut.xcore.xbandgap.xopen.xcore.e)=0.25
 * With these three Newton fails at the fast corner and 85 C, and converges
@@ -28,10 +28,6 @@
 .endif
 .nodeset v(xdut.xcore.xbandgap.xopen.iamp)={0.668-0.000768*hint_dt-0.0398*hint_process}
 +        v(xdut.xcore.iea)={0.8568-0.000516*hint_dt-0.0384*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.nk)={0.6932-0.000925*hint_dt-0.040*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.kc)={0.6131-0.000575*hint_dt+0.0272*(hint_vin-1.6)-0.0069*hint_process-0.0165*hint_process*(hint_vin-1.6)}
-+        v(xdut.xcore.xbandgap.xopen.xstart.vc)={1.418-0.00166*hint_dt+0.0171*(hint_vin-1.6)-0.0685*hint_process-0.014*hint_process*(hint_vin-1.6)}
-+        v(xdut.xcore.xbandgap.xopen.xstart.vcm)={0.6222-0.0008*hint_dt+0.0077*(hint_vin-1.6)-0.028*hint_process-0.0064*hint_process*(hint_vin-1.6)}
 
 * regulator path
 .nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600

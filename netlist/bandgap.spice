@@ -13,7 +13,7 @@
 .subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI
 xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
 xamp     VIN VSS NA NB PGO IAMP bg_amp
-xstart   VIN VSS PGO PGI NB NT VREF bg_startup
+xstart   VIN VSS PGO PGI bg_startup
 
 * Dominant pole of the loop. The cap also holds the mirror gates to VIN.
 xcomp    PGO VIN cap_cmim w=127u l=127u

@@ -1,103 +1,115 @@
 * ------------------------------------------------------------------------------
-* bg_startup.spice    bandgap start-up, current-ratio release
+* bg_startup.spice    bandgap start-up with VBE release and PG clamp
 * ------------------------------------------------------------------------------
-.subckt bg_startup VIN VSS PG PGS NB NT VREF
+.subckt bg_startup VIN VSS PG PGS
 
 * ------------------------------------------------------------------------------
-* Sense leg
+* Bias
 * ------------------------------------------------------------------------------
-* A quarter of a core mirror unit into NS
-xmp_sense  NS     PGS   VIN    VIN  sg13_hv_pmos w=2u   l=20u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* ------------------------------------------------------------------------------
-* Bipolar sink
-* ------------------------------------------------------------------------------
-* Four QK units copy the core's npn current density with their emitters one RE
-* unit lower. The extra VBE grows at cold, which keeps the release between 65
-* and 90% of the core current over temperature. Their bases sit on NB, which
-* leads NA during a start-up, so the release is not held back by the lag on NA.
-xqk1       kc     NB    NT     VSS  npn13G2 selft=0
-xqk2       kc     NB    NT     VSS  npn13G2 selft=0
-xqk3       kc     NB    NT     VSS  npn13G2 selft=0
-xqk4       kc     NB    NT     VSS  npn13G2 selft=0
-
-* The cascode holds QK's collector two NMOS diodes less one VGS above VSS,
-* which keeps its VCE near 0.5 V and under BVCEO at any VIN.
-xmp_casb   vc     PGS   VIN    VIN  sg13_hv_pmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_casb1  vc     vc    vcm    VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_casb2  vcm    vcm   VSS    VSS  sg13_hv_nmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_casc   nq     vc    kc     VSS  sg13_hv_nmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-
-* Small mirrors, so the sink follows the core current within nanoseconds
-xmp_qk     nq     nq    VIN    VIN  sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmp_copy   nk     nq    VIN    VIN  sg13_hv_pmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_copy   nk     nk    VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-xmn_sink   NS     nk    VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-
-* At VIN 1.6 V a strong start can leave the core saturated with VREF above
-* 1 V, where QK runs out of headroom and the sense leg wins again. This weak
-* VREF-gated sink only conducts there and releases the injector.
-xmn_over   NS     VREF  VSS    VSS  sg13_hv_nmos w=1u   l=20u  as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+* A PMOS diode over 20 rhigh units (5.4 MOhm), 0.08 to 0.67 uA from VIN 1.6
+* to 3.6 V. It needs no start-up, so the kick and the clamp act from the
+* first ramp. The clamp tap sits one diode and a fifth of the rest below VIN.
+xmp_bias   vbias  vbias  VIN    VIN  sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u
+xrb_01     vbias  rb_01  VSS    rhigh w=0.5u l=100u b=0
+xrb_02     rb_01  rb_02  VSS    rhigh w=0.5u l=100u b=0
+xrb_03     rb_02  rb_03  VSS    rhigh w=0.5u l=100u b=0
+xrb_04     rb_03  vclamp VSS    rhigh w=0.5u l=100u b=0
+xrb_05     vclamp rb_05  VSS    rhigh w=0.5u l=100u b=0
+xrb_06     rb_05  rb_06  VSS    rhigh w=0.5u l=100u b=0
+xrb_07     rb_06  rb_07  VSS    rhigh w=0.5u l=100u b=0
+xrb_08     rb_07  rb_08  VSS    rhigh w=0.5u l=100u b=0
+xrb_09     rb_08  rb_09  VSS    rhigh w=0.5u l=100u b=0
+xrb_10     rb_09  rb_10  VSS    rhigh w=0.5u l=100u b=0
+xrb_11     rb_10  rb_11  VSS    rhigh w=0.5u l=100u b=0
+xrb_12     rb_11  rb_12  VSS    rhigh w=0.5u l=100u b=0
+xrb_13     rb_12  rb_13  VSS    rhigh w=0.5u l=100u b=0
+xrb_14     rb_13  rb_14  VSS    rhigh w=0.5u l=100u b=0
+xrb_15     rb_14  rb_15  VSS    rhigh w=0.5u l=100u b=0
+xrb_16     rb_15  rb_16  VSS    rhigh w=0.5u l=100u b=0
+xrb_17     rb_16  rb_17  VSS    rhigh w=0.5u l=100u b=0
+xrb_18     rb_17  rb_18  VSS    rhigh w=0.5u l=100u b=0
+xrb_19     rb_18  rb_19  VSS    rhigh w=0.5u l=100u b=0
+xrb_20     rb_19  VSS    VSS    rhigh w=0.5u l=100u b=0
 
 * ------------------------------------------------------------------------------
-* Kick
+* PG clamp
 * ------------------------------------------------------------------------------
-* A weak leak into NS starts the loop from the zero-current state. Its gates
-* sit on NB, so once the core runs no kick device sees more than VIN - NB.
-* Each 20 um unit keeps clear of the false node voltages of longer hv PMOS.
-xmp_kick1  kick1  NB    VIN    VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick2  kick2  NB    kick1  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick3  kick3  NB    kick2  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick4  kick4  NB    kick3  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick5  kick5  NB    kick4  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick6  kick6  NB    kick5  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick7  kick7  NB    kick6  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick8  kick8  NB    kick7  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick9  kick9  NB    kick8  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmp_kick10 NS     NB    kick9  VIN  sg13_hv_pmos w=0.15u l=20u  as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* While the core is off, the compensation cap lifts PG with VIN. The clamp
+* holds it one bias diode and a fifth of the string below VIN (2.9 to 3.0 V
+* at VIN 3.6 V, 16 uA on a 1 us return from a dip), so no device gated by PG
+* sees more than 3.3 V from a drain at 0 V. The working PG sits 0.35 V or
+* more lower, where the clamp leaks 0.2 nA at the fast corner and 85 C.
+xmp_clamp  VSS    vclamp PG     VIN  sg13_hv_pmos w=100u l=0.5u as=34p  ad=34p  ps=200.68u pd=200.68u
 
-* The stack charges its own channel too slowly to act within a supply ramp,
-* so a small cap from VIN feeds NS while VIN rises. The injector limit keeps
-* that harmless on fast edges.
-xkick_cap  VIN    NS    cap_cmim w=10u l=10u
+* ------------------------------------------------------------------------------
+* Release
+* ------------------------------------------------------------------------------
+* A core mirror unit, a quarter of a leg, into 40 rppd units of four times
+* the R unit length, so rr follows 0.9 R2 at the leg current. Below the
+* point where the core's npn conduct, the whole leg current runs in R2 and
+* rr stays under VBE. At the working point rr would reach 0.9 times the
+* bandgap voltage. QS releases at about 75% of the core current at -40 C and
+* 55% at 85 C, above the npn turn-on at every corner, because rr and VBE
+* track the core's own R2 and Q1.
+xmp_rep    rr     PGS    VIN    VIN  sg13_hv_pmos w=8u   l=20u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrr_01     rr     rr_01  VSS    rppd w=1u l=128u b=0
+xrr_02     rr_01  rr_02  VSS    rppd w=1u l=128u b=0
+xrr_03     rr_02  rr_03  VSS    rppd w=1u l=128u b=0
+xrr_04     rr_03  rr_04  VSS    rppd w=1u l=128u b=0
+xrr_05     rr_04  rr_05  VSS    rppd w=1u l=128u b=0
+xrr_06     rr_05  rr_06  VSS    rppd w=1u l=128u b=0
+xrr_07     rr_06  rr_07  VSS    rppd w=1u l=128u b=0
+xrr_08     rr_07  rr_08  VSS    rppd w=1u l=128u b=0
+xrr_09     rr_08  rr_09  VSS    rppd w=1u l=128u b=0
+xrr_10     rr_09  rr_10  VSS    rppd w=1u l=128u b=0
+xrr_11     rr_10  rr_11  VSS    rppd w=1u l=128u b=0
+xrr_12     rr_11  rr_12  VSS    rppd w=1u l=128u b=0
+xrr_13     rr_12  rr_13  VSS    rppd w=1u l=128u b=0
+xrr_14     rr_13  rr_14  VSS    rppd w=1u l=128u b=0
+xrr_15     rr_14  rr_15  VSS    rppd w=1u l=128u b=0
+xrr_16     rr_15  rr_16  VSS    rppd w=1u l=128u b=0
+xrr_17     rr_16  rr_17  VSS    rppd w=1u l=128u b=0
+xrr_18     rr_17  rr_18  VSS    rppd w=1u l=128u b=0
+xrr_19     rr_18  rr_19  VSS    rppd w=1u l=128u b=0
+xrr_20     rr_19  rr_20  VSS    rppd w=1u l=128u b=0
+xrr_21     rr_20  rr_21  VSS    rppd w=1u l=128u b=0
+xrr_22     rr_21  rr_22  VSS    rppd w=1u l=128u b=0
+xrr_23     rr_22  rr_23  VSS    rppd w=1u l=128u b=0
+xrr_24     rr_23  rr_24  VSS    rppd w=1u l=128u b=0
+xrr_25     rr_24  rr_25  VSS    rppd w=1u l=128u b=0
+xrr_26     rr_25  rr_26  VSS    rppd w=1u l=128u b=0
+xrr_27     rr_26  rr_27  VSS    rppd w=1u l=128u b=0
+xrr_28     rr_27  rr_28  VSS    rppd w=1u l=128u b=0
+xrr_29     rr_28  rr_29  VSS    rppd w=1u l=128u b=0
+xrr_30     rr_29  rr_30  VSS    rppd w=1u l=128u b=0
+xrr_31     rr_30  rr_31  VSS    rppd w=1u l=128u b=0
+xrr_32     rr_31  rr_32  VSS    rppd w=1u l=128u b=0
+xrr_33     rr_32  rr_33  VSS    rppd w=1u l=128u b=0
+xrr_34     rr_33  rr_34  VSS    rppd w=1u l=128u b=0
+xrr_35     rr_34  rr_35  VSS    rppd w=1u l=128u b=0
+xrr_36     rr_35  rr_36  VSS    rppd w=1u l=128u b=0
+xrr_37     rr_36  rr_37  VSS    rppd w=1u l=128u b=0
+xrr_38     rr_37  rr_38  VSS    rppd w=1u l=128u b=0
+xrr_39     rr_38  rr_39  VSS    rppd w=1u l=128u b=0
+xrr_40     rr_39  VSS    VSS    rppd w=1u l=128u b=0
+xqs1       ns     rr     VSS    VSS  npn13G2 selft=0
+xqs2       ns     rr     VSS    VSS  npn13G2 selft=0
+xqs3       ns     rr     VSS    VSS  npn13G2 selft=0
+xqs4       ns     rr     VSS    VSS  npn13G2 selft=0
 
 * ------------------------------------------------------------------------------
 * Injector
 * ------------------------------------------------------------------------------
-* The excess of sense and kick over the sink is mirrored about 270 to 1, and
-* the 24-unit source string limits the pull on PG to a few hundred nA. PG then
-* falls slowly enough for the core nodes to follow, and the sink releases the
-* injector before PG passes its working level.
-* The cascode, gated from VIN, keeps the injector's VGD under 3.3 V.
-xmn_diode  NS     NS    VSS    VSS  sg13_hv_nmos w=0.15u l=1u   as=0.05p ad=0.05p ps=0.98u  pd=0.98u
-xmn_inject ninj   NS    nsrc   VSS  sg13_hv_nmos w=40u  l=1u   as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmn_icasc  PG     VIN   ninj   VSS  sg13_hv_nmos w=20u  l=0.6u as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-xrs_01     nsrc   rs_01 VSS    rppd w=1u l=32u b=0
-xrs_02     rs_01  rs_02 VSS    rppd w=1u l=32u b=0
-xrs_03     rs_02  rs_03 VSS    rppd w=1u l=32u b=0
-xrs_04     rs_03  rs_04 VSS    rppd w=1u l=32u b=0
-xrs_05     rs_04  rs_05 VSS    rppd w=1u l=32u b=0
-xrs_06     rs_05  rs_06 VSS    rppd w=1u l=32u b=0
-xrs_07     rs_06  rs_07 VSS    rppd w=1u l=32u b=0
-xrs_08     rs_07  rs_08 VSS    rppd w=1u l=32u b=0
-xrs_09     rs_08  rs_09 VSS    rppd w=1u l=32u b=0
-xrs_10     rs_09  rs_10 VSS    rppd w=1u l=32u b=0
-xrs_11     rs_10  rs_11 VSS    rppd w=1u l=32u b=0
-xrs_12     rs_11  rs_12 VSS    rppd w=1u l=32u b=0
-xrs_13     rs_12  rs_13 VSS    rppd w=1u l=32u b=0
-xrs_14     rs_13  rs_14 VSS    rppd w=1u l=32u b=0
-xrs_15     rs_14  rs_15 VSS    rppd w=1u l=32u b=0
-xrs_16     rs_15  rs_16 VSS    rppd w=1u l=32u b=0
-xrs_17     rs_16  rs_17 VSS    rppd w=1u l=32u b=0
-xrs_18     rs_17  rs_18 VSS    rppd w=1u l=32u b=0
-xrs_19     rs_18  rs_19 VSS    rppd w=1u l=32u b=0
-xrs_20     rs_19  rs_20 VSS    rppd w=1u l=32u b=0
-xrs_21     rs_20  rs_21 VSS    rppd w=1u l=32u b=0
-xrs_22     rs_21  rs_22 VSS    rppd w=1u l=32u b=0
-xrs_23     rs_22  rs_23 VSS    rppd w=1u l=32u b=0
-xrs_24     rs_23  VSS   VSS    rppd w=1u l=32u b=0
+* A sixteenth of a leg and the kick (half the bias) feed ns. Until QS
+* releases, the diode takes them and the injector pulls PG with 16 times
+* that current. QS's collector sits on the diode, so its VCE stays under
+* 0.8 V at any VIN.
+xmp_feed   ns     PGS    VIN    VIN  sg13_hv_pmos w=2u   l=20u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmp_kick   ns     vbias  VIN    VIN  sg13_hv_pmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+xmn_diode  ns     ns     VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+xmn_inject PG     ns     VSS    VSS  sg13_hv_nmos w=16u  l=2u   as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * wire loads
-xw_ns      NS     VSS cparasitic c=5f
-xw_nq      nq     VSS cparasitic c=5f
+xw_rr      rr     VSS cparasitic c=5f
+xw_ns      ns     VSS cparasitic c=5f
 .ends bg_startup
