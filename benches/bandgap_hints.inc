@@ -23,3 +23,10 @@
 +        v(xdut.xcore.xbandgap.xopen.xamp.nmir)={hint_vin-0.945+0.000563*hint_dt+0.0386*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xamp.tail)={0.2265-0.00052*hint_dt+0.029*hint_process}
 +        v(xdut.xcore.xbandgap.xopen.xamp.lda)={hint_vin-0.063} v(xdut.xcore.xbandgap.xopen.xamp.ldb)={hint_vin-0.063}
+
+* start-up: the released QS saturates and holds ns near 0 V, which Newton
+* does not find from 0 V on rr
+.nodeset v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.006
++        v(xdut.xcore.xbandgap.xopen.xstart.rr)={0.703-0.00096*hint_dt}
++        v(xdut.xcore.xbandgap.xopen.xstart.vbias)={hint_vin-0.8}
++        v(xdut.xcore.xbandgap.xopen.xstart.vclamp)={0.8*(hint_vin-0.8)}

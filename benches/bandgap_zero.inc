@@ -7,3 +7,7 @@
 .ic v(xdut.xcore.xbandgap.xopen.xamp.nmir)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.tail)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.amp_s)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.ns)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.rr)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vbias)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vclamp)=0

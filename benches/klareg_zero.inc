@@ -32,6 +32,10 @@
 .ic v(xdut.xcore.xbandgap.xopen.xcore.amp_s)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.e)=0
 .ic v(xdut.xcore.xbandgap.xopen.xcore.nq2)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.ns)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.rr)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vbias)=0
+.ic v(xdut.xcore.xbandgap.xopen.xstart.vclamp)=0
 .ic v(xdut.xcore.xdomain.fbl)=0
 .ic v(xdut.xcore.xdomain.nbo)=0
 .ic v(xdut.xcore.xdomain.nbuf)=0
