@@ -304,7 +304,21 @@ proc devices::peaks {found names points values} {
     return $worst
 }
 
-proc devices::report {folder} {
+# largest gate voltage of the devices whose names match a pattern
+proc devices::group_peak {found names points values pattern} {
+    set group {}
+    foreach device $found {
+        if {[string match $pattern [lindex $device 1]]} {
+            lappend group $device
+        }
+    }
+    if {![llength $group]} {
+        error "no device matches $pattern"
+    }
+    return [lindex [dict get [peaks $group $names $points $values] gate_voltage] 0]
+}
+
+proc devices::report {folder {groups {}}} {
     set deck [file join $folder run.sp]
     lassign [read_netlist $deck 1] subckts top
     set found [flatten $subckts $top]
@@ -316,6 +330,10 @@ proc devices::report {folder} {
             puts [format "%s = %.6g" $figure $value]
             puts stderr "$figure set by $name"
         }
+    }
+    foreach group $groups {
+        lassign [split $group =] figure pattern
+        puts [format "%s = %.6g" $figure [group_peak $found $names $points $values $pattern]]
     }
 }
 
@@ -344,17 +362,26 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
             }
             peaks {
-                set folder [lindex $argv 1]
+                # FIGURE=PATTERN arguments add the gate voltage of a group
+                set folder ""
+                set groups {}
+                foreach argument [lrange $argv 1 end] {
+                    if {[string match *=?* $argument]} {
+                        lappend groups $argument
+                    } else {
+                        set folder $argument
+                    }
+                }
                 if {$folder eq ""} {
                     if {![info exists env(SIGNOFF_DIR)]} {
                         error "no folder given and SIGNOFF_DIR is not set"
                     }
                     set folder $env(SIGNOFF_DIR)
                 }
-                devices::report $folder
+                devices::report $folder $groups
             }
             default {
-                error "usage: tclsh devices.tcl saves NETLIST INSTANCE | peaks \[FOLDER\]"
+                error "usage: tclsh devices.tcl saves NETLIST INSTANCE | peaks \[FOLDER\] \[FIGURE=PATTERN ...\]"
             }
         }
     } message]} {

@@ -164,6 +164,37 @@ test command-peaks "figures from a run folder" -body {
     exec tclsh [file join $here .. benches devices.tcl] peaks $scratch/run 2>/dev/null
 } -result "gate_voltage = 3.4\ngate_bulk = 3.4\nvce = 1.7\nreverse_vbe = 0.9"
 
+# The NMOS sees 3.4 V from gate to drain at the second point; the PMOS
+# alone sees at most 1.0 V from gate to its drain n1 and 3.4 V to its source.
+test group-known "gate voltage of one named group" -body {
+    write_raw $scratch/f.raw $names $rows
+    lassign [devices::read_netlist $scratch/run.sp 1] subckts top
+    lassign [devices::read_raw $scratch/f.raw] read points values
+    set found [devices::flatten $subckts $top]
+    list [format %.2f [devices::group_peak $found $read $points $values *xmn]] \
+        [format %.2f [devices::group_peak $found $read $points $values *xa.xmp]]
+} -result {3.40 3.40}
+
+test group-known-small "a group with a smaller peak than the worst device" -body {
+    write_raw $scratch/g.raw $names {{0 0.0 0.5 1.7} {1e-6 1.2 0.2 0.4}}
+    lassign [devices::read_netlist $scratch/run.sp 1] subckts top
+    lassign [devices::read_raw $scratch/g.raw] read points values
+    set found [devices::flatten $subckts $top]
+    list [format %.2f [devices::group_peak $found $read $points $values *xmn]] \
+        [format %.2f [devices::group_peak $found $read $points $values *xa.xmp]]
+} -result {1.20 1.70}
+
+test group-none "a pattern that matches no device fails" -body {
+    write_raw $scratch/f.raw $names $rows
+    lassign [devices::read_netlist $scratch/run.sp 1] subckts top
+    lassign [devices::read_raw $scratch/f.raw] read points values
+    devices::group_peak [devices::flatten $subckts $top] $read $points $values *xpass*
+} -returnCodes error -result "no device matches *xpass*"
+
+test command-groups "group figures follow the device figures" -body {
+    exec tclsh [file join $here .. benches devices.tcl] peaks $scratch/run small=*xmn 2>/dev/null
+} -result "gate_voltage = 3.4\ngate_bulk = 3.4\nvce = 1.7\nreverse_vbe = 0.9\nsmall = 3.4"
+
 test command-peaks-empty "a folder without data exits non-zero" -body {
     file mkdir $scratch/empty
     catch {exec tclsh [file join $here .. benches devices.tcl] peaks $scratch/empty} message
