@@ -705,6 +705,88 @@ proc measure::test_reads {data} {
 }
 
 # ------------------------------------------------------------------------------
+# DC states of a broken loop
+# ------------------------------------------------------------------------------
+
+# Zeros of the net current that a circuit pushes into a held node, each with
+# the node's level, the level of a second signal there, and 1 where it is
+# stable. A zero lies where the current changes sign between two points and
+# is placed by linear interpolation, or in the middle of the points of exactly
+# zero current between them. A curve that only touches zero has no zero
+# there. A zero is stable where the current falls as the node rises.
+proc measure::held_zeros {nodes currents others} {
+    set count [llength $nodes]
+    if {$count < 2} {
+        error "the sweep holds $count points"
+    }
+    if {[llength $currents] != $count || [llength $others] != $count} {
+        error "the sweep's vectors differ in length"
+    }
+    set points {}
+    foreach node $nodes current $currents other $others {
+        lappend points [list $node $current $other]
+    }
+    set points [lsort -real -index 0 $points]
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $points $i 0] == [lindex $points [expr {$i - 1}] 0]} {
+            error "the sweep holds [lindex $points $i 0] twice"
+        }
+    }
+
+    set zeros {}
+    set last {}
+    set flat {}
+    foreach point $points {
+        lassign $point node current other
+        if {$current == 0} {
+            lappend flat $point
+            continue
+        }
+        if {$last ne {} && ($current > 0) != ([lindex $last 1] > 0)} {
+            if {[llength $flat]} {
+                set first [lindex $flat 0]
+                set final [lindex $flat end]
+                set level [expr {0.5 * ([lindex $first 0] + [lindex $final 0])}]
+                set level_other [expr {0.5 * ([lindex $first 2] + [lindex $final 2])}]
+            } else {
+                lassign $last node0 current0 other0
+                set share [expr {$current0 / ($current0 - $current)}]
+                set level [expr {$node0 + $share * ($node - $node0)}]
+                set level_other [expr {$other0 + $share * ($other - $other0)}]
+            }
+            lappend zeros [dict create node $level other $level_other \
+                               stable [expr {$current < 0}]]
+        }
+        set last $point
+        set flat {}
+    }
+    return $zeros
+}
+
+proc measure::stable_count {zeros} {
+    set stable 0
+    foreach zero $zeros {
+        incr stable [dict get $zero stable]
+    }
+    return $stable
+}
+
+# The sweep must hold every point that its deck asks for, because ngspice
+# ends a DC sweep at its first point that fails to converge and keeps the
+# points before it. It must also span 0 V to the top of its run.
+proc measure::full_sweep {levels expected top} {
+    set count [llength $levels]
+    if {$count != $expected} {
+        error "the sweep holds $count points, not $expected: a point failed to converge"
+    }
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    if {abs($low) > 1e-6 || abs($high - $top) > 1e-6} {
+        error "the sweep runs from $low to $high V, not 0 to $top V"
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -754,6 +836,18 @@ proc measure::bench {name folder} {
             set preset [transient $folder startup_preset.data 300e-6 "the preset start-up"]
             print preset_paths_open [open_paths $preset]
             print preset_settled [ends_within [column $preset vout] $reference 0.01]
+        }
+        bgstates {
+            set run [table [file join $folder bgstates_run.data] 1]
+            set data [table [file join $folder bgstates.data]]
+            full_sweep [column $data pg] [expr {int(round([lindex [column $run points] 0]))}] \
+                [lindex [column $run span] 0]
+            set zeros [held_zeros [column $data pg] [column $data ipg] [column $data vref]]
+            print bg_states [stable_count $zeros]
+            foreach zero $zeros {
+                puts [format "zero: pg %.3f V, vref %.3f V, %s" [dict get $zero node] [dict get $zero other] \
+                          [expr {[dict get $zero stable] ? "stable" : "unstable"}]]
+            }
         }
         bgstart {
             set point [table [file join $folder bgstart_op.data] 1]
