@@ -9,7 +9,7 @@ klareg bg_vref bench: bandgap operating point with the drawn core
 * Supply, bandgap and loads
 * ------------------------------------------------------------------------------
 vsupply vin 0 dc {vdd}
-xdut vin 0 vref iea ibt ipark bandgap
+xdut vin 0 vref iea ibt ipark nhold bandgap
 
 .include bandgap_loads.inc
 xload vin 0 vref iea ibt ipark bandgap_loads

@@ -11,7 +11,7 @@ klareg bgloop bench: loop gain of the bandgap amplifier loop
 vsupply supply 0 dc {vdd}
 rsupply supply vin 0.1
 
-xdut vin 0 vref iea ibt ipark pgo pgi bandgap_open
+xdut vin 0 vref iea ibt ipark pgo pgi nhold bandgap_open
 
 * DC-closed break between the amplifier output and the mirror gates
 lbreak   pgo  pgi  1g

@@ -25,7 +25,7 @@ rsupply supply vin 0.1
 * two levels down, so the bandgap is named as in the regulator and shares
 * its operating-point hints
 .subckt bgstart_core VIN VSS VREF IEA IBT IPARK
-xbandgap VIN VSS VREF IEA IBT IPARK bandgap
+xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
 .ends bgstart_core
 .subckt bgstart_top VIN VSS VREF IEA IBT IPARK
 xcore VIN VSS VREF IEA IBT IPARK bgstart_core

@@ -20,7 +20,7 @@ vsupply vin 0 dc {vdd}
 
 * PGO and PGI on one held node, which breaks the amplifier loop and the
 * start-up's own loop through its sense and injector
-xdut vin 0 vref iea ibt ipark pg pg bandgap_open
+xdut vin 0 vref iea ibt ipark pg pg nhold bandgap_open
 vpg  pg  0 dc 0
 
 * ------------------------------------------------------------------------------

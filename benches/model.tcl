@@ -139,7 +139,7 @@ set text [deck_head "bandgap alone"]
 append text "
 vsupply vin 0 dc {vdd}
 .subckt model_bandgap_core VIN VSS VREF IEA IBT IPARK
-xbandgap VIN VSS VREF IEA IBT IPARK bandgap
+xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
 .ends model_bandgap_core
 .subckt model_bandgap_top VIN VSS VREF IEA IBT IPARK
 xcore VIN VSS VREF IEA IBT IPARK model_bandgap_core
@@ -182,7 +182,8 @@ dict set params IBIAS [dict get $bandgap [list 27 2.5] ibias]
 # Regulator path with its own loop
 # ------------------------------------------------------------------------------
 # VREF and IEA are those of the bandgap at the same temperature and supply,
-# and the supply, bond wire and load are those of the vout bench.
+# and the supply, bond wire and load are those of the vout bench. The
+# driver's hold current, a few nA from the bandgap, is left off.
 set path_circuit {
 .param vref_in=0.6 iea_in=1.4u iload=0.1m
 vsupply supply 0 dc {vdd}
@@ -192,7 +193,7 @@ iea vin iea dc {iea_in}
 
 .subckt model_path VIN VSS VREF IEA VOUT FB
 xea      VIN VSS VREF FB VG IEA ldo_ea
-xdriver  VIN VSS VG PGATE ldo_driver
+xdriver  VIN VSS VG PGATE VSS ldo_driver
 xpass    VIN VSS PGATE VOUT FB TAP ldo_pass
 .ends model_path
 xdut vin 0 vref iea vout fb model_path

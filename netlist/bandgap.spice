@@ -10,10 +10,10 @@
 * ------------------------------------------------------------------------------
 * PGO is the amplifier output, PGI the mirror and start-up sense gates. bandgap joins them and
 * the loop bench breaks the loop between them.
-.subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI
+.subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI NHOLD
 xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
-xamp     VIN VSS NA NB PGO IAMP bg_amp
-xstart   VIN VSS PGO PGI bg_startup
+xamp     VIN VSS NA NB PGO IAMP VCLAMP bg_amp
+xstart   VIN VSS PGO PGI VCLAMP NHOLD bg_startup
 
 * Dominant pole of the loop. The cap also holds the mirror gates to VIN.
 xcomp    PGO VIN cap_cmim w=127u l=127u
@@ -28,7 +28,7 @@ xlag     NA  VSS cap_cmim w=82u l=82u
 * Bandgap
 * ------------------------------------------------------------------------------
 * A subcircuit cannot join two ports, so a short rppd link closes the loop.
-.subckt bandgap VIN VSS VREF IEA IBT IPARK
-xopen    VIN VSS VREF IEA IBT IPARK PG PG_gate bandgap_open
+.subckt bandgap VIN VSS VREF IEA IBT IPARK NHOLD
+xopen    VIN VSS VREF IEA IBT IPARK PG PG_gate NHOLD bandgap_open
 xlink    PG PG_gate VSS rppd w=2u l=0.5u b=0
 .ends bandgap

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bg_amp.spice    bandgap amplifier, weak-inversion NMOS pair
 * ------------------------------------------------------------------------------
-.subckt bg_amp VIN VSS NA NB PG IAMP
+.subckt bg_amp VIN VSS NA NB PG IAMP VCLAMP
 
 * ------------------------------------------------------------------------------
 * Tail
@@ -35,6 +35,10 @@ xmp_lda1   lda   nmir  VIN   VIN   sg13_hv_pmos w=24u l=20u as=8.16p ad=8.16p ps
 xmp_lda2   nmir  nmir  lda   VIN   sg13_hv_pmos w=24u l=20u as=8.16p ad=8.16p ps=48.68u  pd=48.68u
 xmp_ldb1   ldb   nmir  VIN   VIN   sg13_hv_pmos w=24u l=20u as=8.16p ad=8.16p ps=48.68u  pd=48.68u
 xmp_ldb2   PG    nmir  ldb   VIN   sg13_hv_pmos w=24u l=20u as=8.16p ad=8.16p ps=48.68u  pd=48.68u
+
+* While the core is off the diode carries no current and nmir rises with
+* VIN. The clamp of bg_startup's kind holds it within 3.3 V of NB at 0 V.
+xmp_clamp  VSS   VCLAMP nmir  VIN   sg13_hv_pmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u  pd=80.68u
 
 * wire loads
 xw_tail    tail  VSS cparasitic c=40f

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * bg_startup.spice    bandgap start-up with VBE release and PG clamp
 * ------------------------------------------------------------------------------
-.subckt bg_startup VIN VSS PG PGS
+.subckt bg_startup VIN VSS PG PGS VCLAMP NHOLD
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -13,8 +13,8 @@ xmp_bias   vbias  vbias  VIN    VIN  sg13_hv_pmos w=4u   l=4u   as=1.36p ad=1.36
 xrb_01     vbias  rb_01  VSS    rhigh w=0.5u l=100u b=0
 xrb_02     rb_01  rb_02  VSS    rhigh w=0.5u l=100u b=0
 xrb_03     rb_02  rb_03  VSS    rhigh w=0.5u l=100u b=0
-xrb_04     rb_03  vclamp VSS    rhigh w=0.5u l=100u b=0
-xrb_05     vclamp rb_05  VSS    rhigh w=0.5u l=100u b=0
+xrb_04     rb_03  VCLAMP VSS    rhigh w=0.5u l=100u b=0
+xrb_05     VCLAMP rb_05  VSS    rhigh w=0.5u l=100u b=0
 xrb_06     rb_05  rb_06  VSS    rhigh w=0.5u l=100u b=0
 xrb_07     rb_06  rb_07  VSS    rhigh w=0.5u l=100u b=0
 xrb_08     rb_07  rb_08  VSS    rhigh w=0.5u l=100u b=0
@@ -31,6 +31,11 @@ xrb_18     rb_17  rb_18  VSS    rhigh w=0.5u l=100u b=0
 xrb_19     rb_18  rb_19  VSS    rhigh w=0.5u l=100u b=0
 xrb_20     rb_19  VSS    VSS    rhigh w=0.5u l=100u b=0
 
+* A sixty-fourth of the bias sets NHOLD for the pass driver's hold current,
+* which keeps the pass gate a diode below VIN while the regulator is off.
+xmp_hold   NHOLD  vbias  VIN    VIN  sg13_hv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xmn_hold   NHOLD  NHOLD  VSS    VSS  sg13_hv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * ------------------------------------------------------------------------------
 * PG clamp
 * ------------------------------------------------------------------------------
@@ -39,7 +44,7 @@ xrb_20     rb_19  VSS    VSS    rhigh w=0.5u l=100u b=0
 * at VIN 3.6 V, 16 uA on a 1 us return from a dip), so no device gated by PG
 * sees more than 3.3 V from a drain at 0 V. The working PG sits 0.35 V or
 * more lower, where the clamp leaks 0.2 nA at the fast corner and 85 C.
-xmp_clamp  VSS    vclamp PG     VIN  sg13_hv_pmos w=100u l=0.5u as=34p  ad=34p  ps=200.68u pd=200.68u
+xmp_clamp  VSS    VCLAMP PG     VIN  sg13_hv_pmos w=100u l=0.5u as=34p  ad=34p  ps=200.68u pd=200.68u
 
 * ------------------------------------------------------------------------------
 * Release

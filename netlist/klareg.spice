@@ -19,11 +19,11 @@
 .subckt klareg_open VIN VSS VOUT VDDC ATEST FBO FBI PATH0 PATH1 PATH2 PATH3 CLR_N
 
 * reference
-xbandgap VIN VSS VREF IEA IBT IPARK bandgap
+xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
 
 * regulator path
 xea      VIN VSS VREF FBI VG IEA ldo_ea
-xdriver  VIN VSS VG PGATE ldo_driver
+xdriver  VIN VSS VG PGATE NHOLD ldo_driver
 xpass    VIN VSS PGATE VOUT FBO TAP ldo_pass
 
 * test domain

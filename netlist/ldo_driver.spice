@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * ldo_driver.spice    pass-gate driver, degenerated NMOS into PMOS diode
 * ------------------------------------------------------------------------------
-.subckt ldo_driver VIN VSS VG PG
+.subckt ldo_driver VIN VSS VG PG NHOLD
 
 * Transconductor. 5 kOhm of degeneration trades gm at 10 mA for amplifier
 * gain. More would lift VG out of the amplifier's range at 1.6 V, slow, 85 C.
@@ -11,6 +11,11 @@ xr_deg   nsrc  VSS   VSS        rppd         w=1u   l=19.2u
 * diode, one five-hundredth of the pass device
 xmp_dio  PG    PG    VIN   VIN  sg13_hv_pmos w=5u   l=0.5u as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
+* A sixteenth of the bandgap's NHOLD diode, 0.6 to 5 nA that needs no
+* start-up. It holds PG a diode below VIN, 2.9 V or less at VIN 3.6 V, while
+* VOUT is at 0 V and the driver is off. The pass copies it as about 2.5 uA at
+* most, under the divider's 5 uA.
+xmn_hold PG    NHOLD VSS   VSS  sg13_hv_nmos w=0.5u l=4u   as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 * Gate pole near four times the unity-gain frequency at light load, for the
 * roll-off at the bond-wire resonance. It also holds PG to VIN for rejection.
 xc_pg    PG    VIN                   cap_cmim     w=57.7u l=57.7u
