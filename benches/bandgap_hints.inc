@@ -29,4 +29,4 @@
 .nodeset v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.006
 +        v(xdut.xcore.xbandgap.xopen.xstart.rr)={0.703-0.00096*hint_dt}
 +        v(xdut.xcore.xbandgap.xopen.xstart.vbias)={hint_vin-0.8}
-+        v(xdut.xcore.xbandgap.xopen.xstart.vclamp)={0.8*(hint_vin-0.8)}
++        v(xdut.xcore.xbandgap.xopen.vclamp)={0.8*(hint_vin-0.8)}

@@ -25,6 +25,7 @@
 .ic v(xdut.xcore.xbandgap.xopen.na)=0
 .ic v(xdut.xcore.xbandgap.xopen.nb)=0
 .ic v(xdut.xcore.xbandgap.xopen.nt)=0
+.ic v(xdut.xcore.xbandgap.xopen.vclamp)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.lda)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.ldb)=0
 .ic v(xdut.xcore.xbandgap.xopen.xamp.nmir)=0
@@ -35,7 +36,6 @@
 .ic v(xdut.xcore.xbandgap.xopen.xstart.ns)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.rr)=0
 .ic v(xdut.xcore.xbandgap.xopen.xstart.vbias)=0
-.ic v(xdut.xcore.xbandgap.xopen.xstart.vclamp)=0
 .ic v(xdut.xcore.xdomain.fbl)=0
 .ic v(xdut.xcore.xdomain.nbo)=0
 .ic v(xdut.xcore.xdomain.nbuf)=0
