@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart supply testmode
+BENCHES  := vout dropout loop psr step startup iq noise bgloop bgstart bgstates supply testmode
 TYPICAL  := build/typical
 
 .PHONY: all netlist layout bench crossings split plots test signoff tcltest clean

@@ -31,7 +31,7 @@ xrb_18     rb_17  rb_18  VSS    rhigh w=0.5u l=100u b=0
 xrb_19     rb_18  rb_19  VSS    rhigh w=0.5u l=100u b=0
 xrb_20     rb_19  VSS    VSS    rhigh w=0.5u l=100u b=0
 
-* A sixty-fourth of the bias sets NHOLD for the pass driver's hold current,
+* An eighth of the bias sets NHOLD for the pass driver's hold current,
 * which keeps the pass gate a diode below VIN while the regulator is off.
 xmp_hold   NHOLD  vbias  VIN    VIN  sg13_hv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u  pd=1.68u
 xmn_hold   NHOLD  NHOLD  VSS    VSS  sg13_hv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -50,12 +50,12 @@ xmp_clamp  VSS    VCLAMP PG     VIN  sg13_hv_pmos w=100u l=0.5u as=34p  ad=34p  
 * Release
 * ------------------------------------------------------------------------------
 * A core mirror unit, a quarter of a leg, into 40 rppd units of four times
-* the R unit length, so rr follows 0.9 R2 at the leg current. Below the
-* point where the core's npn conduct, the whole leg current runs in R2 and
-* rr stays under VBE. At the working point rr would reach 0.9 times the
-* bandgap voltage. QS releases at about 75% of the core current at -40 C and
-* 55% at 85 C, above the npn turn-on at every corner, because rr and VBE
-* track the core's own R2 and Q1.
+* the R unit length, so rr stands at 0.9 R2 times the leg current. Until the
+* core's npn conduct, the whole leg current runs in R2 and rr stays under
+* VBE. At the working point rr would reach 0.9 times the bandgap voltage, so
+* QS releases past the npn turn-on, at a fraction of the core current that
+* follows VBE1 over temperature and process, because rr and QS track the
+* core's own R2 and Q1.
 xmp_rep    rr     PGS    VIN    VIN  sg13_hv_pmos w=8u   l=20u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrr_01     rr     rr_01  VSS    rppd w=1u l=128u b=0
 xrr_02     rr_01  rr_02  VSS    rppd w=1u l=128u b=0
