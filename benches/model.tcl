@@ -193,7 +193,7 @@ iea vin iea dc {iea_in}
 
 .subckt model_path VIN VSS VREF IEA VOUT FB
 xea      VIN VSS VREF FB VG IEA ldo_ea
-xdriver  VIN VSS VG PGATE VSS ldo_driver
+xdriver  VIN VSS VG PGATE VSS VOUT ldo_driver
 xpass    VIN VSS PGATE VOUT FB TAP ldo_pass
 .ends model_path
 xdut vin 0 vref iea vout fb model_path

@@ -53,9 +53,9 @@ xmp_clamp  VSS    VCLAMP PG     VIN  sg13_hv_pmos w=100u l=0.5u as=34p  ad=34p  
 * the R unit length, so rr stands at 0.9 R2 times the leg current. Until the
 * core's npn conduct, the whole leg current runs in R2 and rr stays under
 * VBE. At the working point rr would reach 0.9 times the bandgap voltage, so
-* QS releases past the npn turn-on, at a fraction of the core current that
-* follows VBE1 over temperature and process, because rr and QS track the
-* core's own R2 and Q1.
+* the release comes past the npn turn-on, at a fraction of the core current
+* that follows VBE1 over temperature and process, because rr and QS track
+* the core's own R2 and Q1.
 xmp_rep    rr     PGS    VIN    VIN  sg13_hv_pmos w=8u   l=20u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrr_01     rr     rr_01  VSS    rppd w=1u l=128u b=0
 xrr_02     rr_01  rr_02  VSS    rppd w=1u l=128u b=0
@@ -97,18 +97,27 @@ xrr_37     rr_36  rr_37  VSS    rppd w=1u l=128u b=0
 xrr_38     rr_37  rr_38  VSS    rppd w=1u l=128u b=0
 xrr_39     rr_38  rr_39  VSS    rppd w=1u l=128u b=0
 xrr_40     rr_39  VSS    VSS    rppd w=1u l=128u b=0
-xqs1       ns     rr     VSS    VSS  npn13G2 selft=0
-xqs2       ns     rr     VSS    VSS  npn13G2 selft=0
-xqs3       ns     rr     VSS    VSS  npn13G2 selft=0
-xqs4       ns     rr     VSS    VSS  npn13G2 selft=0
+
+* QS clamps rr at one VBE and takes the excess of the replica over its
+* resistors. QM copies that excess eight times onto ns. QS's base never
+* sees more than the excess, so QM saturates only softly once released.
+xqs        rr     rr     VSS    VSS  npn13G2 selft=0
+xqm1       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm2       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm3       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm4       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm5       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm6       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm7       ns     rr     VSS    VSS  npn13G2 selft=0
+xqm8       ns     rr     VSS    VSS  npn13G2 selft=0
 
 * ------------------------------------------------------------------------------
 * Injector
 * ------------------------------------------------------------------------------
-* A sixteenth of a leg and the kick (half the bias) feed ns. Until QS
-* releases, the diode takes them and the injector pulls PG with 16 times
-* that current. QS's collector sits on the diode, so its VCE stays under
-* 0.8 V at any VIN.
+* A sixteenth of a leg and the kick (half the bias) feed ns. Until QM
+* takes them, the diode does, and the injector pulls PG with 16 times that
+* current. QM's collectors sit on the diode, so their VCE stays under 0.8 V
+* at any VIN.
 xmp_feed   ns     PGS    VIN    VIN  sg13_hv_pmos w=2u   l=20u  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmp_kick   ns     vbias  VIN    VIN  sg13_hv_pmos w=2u   l=4u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xmn_diode  ns     ns     VSS    VSS  sg13_hv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u  pd=2.68u

@@ -23,7 +23,7 @@ xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
 
 * regulator path
 xea      VIN VSS VREF FBI VG IEA ldo_ea
-xdriver  VIN VSS VG PGATE NHOLD ldo_driver
+xdriver  VIN VSS VG PGATE NHOLD VOUT ldo_driver
 xpass    VIN VSS PGATE VOUT FBO TAP ldo_pass
 
 * test domain

@@ -103,18 +103,20 @@ xmn_inv2   CLR     nbuf    VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p
 xmp_clrn   CLR_N   CLR     VDDC    VDDC    sg13_hv_pmos w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn_clrn   CLR_N   CLR     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* wire loads
-xw_nbo     nbo     VSS                     cparasitic   c=2f
-xw_ntail   ntail   VSS                     cparasitic   c=2f
-xw_nsink   nsink   VSS                     cparasitic   c=2f
+* wire loads. The detector's loop nodes take 10 fF of wire and via rather
+* than 1 to 2 fF: with the smaller estimates the whole-circuit transients
+* stopped at the trip.
+xw_nbo     nbo     VSS                     cparasitic   c=10f
+xw_ntail   ntail   VSS                     cparasitic   c=10f
+xw_nsink   nsink   VSS                     cparasitic   c=10f
 xw_ngate   ngate   VSS                     cparasitic   c=5f
 xw_fbl     FBL     VSS                     cparasitic   c=5f
 xw_vls     VLS     VSS                     cparasitic   c=20f
-xw_ndbias  ndbias  VSS                     cparasitic   c=1f
-xw_ndet    ndet    VSS                     cparasitic   c=2f
-xw_nhys    nhys    VSS                     cparasitic   c=1f
-xw_ndeg    ndeg    VSS                     cparasitic   c=1f
-xw_nbuf    nbuf    VSS                     cparasitic   c=2f
+xw_ndbias  ndbias  VSS                     cparasitic   c=10f
+xw_ndet    ndet    VSS                     cparasitic   c=10f
+xw_nhys    nhys    VSS                     cparasitic   c=10f
+xw_ndeg    ndeg    VSS                     cparasitic   c=10f
+xw_nbuf    nbuf    VSS                     cparasitic   c=10f
 xw_clr     CLR     VSS                     cparasitic   c=10f
 xw_clr_n   CLR_N   VSS                     cparasitic   c=5f
 .ends tm_domain
