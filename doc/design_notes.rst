@@ -352,31 +352,34 @@ the bandgap with the drawn core.
        dip). Leaks 0.23 nA at the working PG at ff, 85 C, 3.6 V.
    * - Release
      - one core mirror unit (8u/20u) into 40 rppd units of 1u by 128u
-       (0.9 R2 at a quarter of the leg current); QS of four npn13G2 from
-       ns to VSS with bases on that node rr
-     - 0.71 uA in the replica at 27 C. QS conducts once rr passes its VBE,
-       which comes after the core's npn turn on, at every temperature and
-       corner.
+       (0.9 R2 at a quarter of the leg current); QS, one npn13G2 as a
+       diode on that node rr; QM, eight npn13G2 from ns with bases on rr
+     - 0.71 uA in the replica at 27 C. QS clamps rr at one VBE and carries
+       the excess of the replica over its resistors, which comes after the
+       core's npn turn on, at every temperature and corner. QM copies it
+       eight times onto ns.
    * - Injector
      - feed 2u/20u from PG (a sixteenth of a leg), kick 2u/4u from the
        bias (half of it), NMOS diode 1u/2u, injector 16u/2u on PG
      - Until QS takes them, feed and kick run in the diode and the
        injector pulls PG with 16 times their sum (0.7 to 7 uA in the
-       start). QS saturates once released and holds ns near 6 mV.
-   * - Hold
-     - PMOS 0.5u/4u from the bias into an NMOS diode 8u/4u (NHOLD); a
-       0.5u/4u NMOS in ldo_driver
-     - 0.6 to 5 nA through the driver's diode, which holds the pass gate
-       under 3.0 V at VIN 3.6 V while VOUT is at 0 V.
+       start). QM takes them once released, with its base held by QS.
+   * - Hold and boost
+     - PMOS 0.5u/4u from the bias into an NMOS diode 8u/4u (NHOLD); in
+       ldo_driver a 0.5u/4u hold NMOS, and a 20u/0.5u boost NMOS fed from
+       an NHOLD copy until VOUT passes about 0.7 V
+     - 0.6 to 5 nA of hold through the driver's diode, and 3 to 27 uA of
+       boost while VOUT is low, so the pass gate stays a diode below VIN
+       through ramps and returns from dips with VOUT at 0 V.
 
 At VIN 1.6 V the clamp stays off and the kick sets the start time. At VIN
 3.6 V the clamp leaves PG 0.3 to 0.4 V above its working level, so the
 injector has little to move. The release follows VBE, not a fixed fraction
 of the current, because the core's legs carry their whole current in R2
 until the npn conduct (note 1.24). The operating point needs hints on ns,
-rr, the bias and VCLAMP (bandgap_hints.inc): from 0 V on rr Newton takes
-the saturated QS for a cut-off one and falls back on gmin stepping (7.3 s
-against 1.4 s at slow_cold, VIN 1.6 V).
+rr, the bias and VCLAMP (bandgap_hints.inc): without them Newton fell back
+on gmin stepping (7.3 s against 1.4 s at slow_cold, VIN 1.6 V, with the
+first release stage of note 1.32).
 
 1.24 A release on a PTAT current came too early at -40 C
 ---------------------------------------------------------
@@ -429,11 +432,16 @@ it rises with VIN. A 40u/0.5u clamp on VCLAMP now holds it like PG.
 -----------------------------------
 
 In the same run the pass device read 3.37 V from gate to drain at
-slow_cold: with the driver off, its diode carries no current, and the pass
-gate sat 0.23 V below VIN while VOUT was at 0 V. The driver now has a hold
-current of 0.6 to 5 nA from the start-up's bias (note 1.23). The pass copies
-it as 2.5 uA at most, under the divider's 5 uA, so no-load regulation is
-kept.
+slow_cold, at the end of the first 10 us ramp: with the driver off, its
+diode carries no current, the 5 pF gate capacitor lifts the gate with VIN
+and VOUT is still at 0 V. A hold current of 0.6 to 5 nA from the start-up's
+bias did not change the figure (3.37 V, signoff sim on commit 25dbf6a),
+because the ramp needs about 2 uA to pull the gate down. A boost of 3 to
+27 uA, fed from a copy of NHOLD and stolen by an NMOS on VOUT once VOUT
+passes about 0.7 V, now holds the gate a full diode below VIN while the
+output is low (2.59 V at fast_hot in signoff sim of the work tree with the
+boost and the first release stage). The hold stays for the static case;
+the pass copies it as 2.5 uA at most, under the divider's 5 uA.
 
 1.30 Operating points that failed at ss, -40 C, 3.6 V
 ------------------------------------------------------
@@ -462,6 +470,29 @@ bgstart does. The planted fault is now the earlier start-up's QK sink
 added beside QS, which keeps the working state and brings back the
 second state of review E1 (2 stable states at typical, 27 and 85 C,
 VIN 3.6 V, in signoff sim of a patched copy).
+
+1.32 A saturated npn stopped the whole-circuit transients
+---------------------------------------------------------
+
+In the first release stage QS took its base from the replica node, whose
+drive far exceeded QS's collector current, so QS saturated hard at the
+release. The supply run at typical, VIN 3.6 V and no load stopped with
+"timestep too small" at 11.4 us, in the release, and the devices run at
+slow_cold with QS named at 1.67 ms (signoff sim on commit 25dbf6a, and of
+the work tree with the boost and the first release stage). With an NMOS in QS's place a scratch copy of the supply run went
+through the release. QS is now a diode that takes only the excess of the
+replica, and QM copies it, so QM's base drive follows what it can sink.
+
+1.33 Detector and latch nodes of 1 to 2 fF
+------------------------------------------
+
+With the start-up mended, the supply runs at typical and fast_hot stopped
+with "timestep too small" where VOUT passed 0.72 to 0.81 V, at the VDDC
+detector's trip and the release of the level shifters. Their inner nodes
+carried wire loads of 1 to 2 fF. With 10 fF on each, a wire and via
+estimate nearer to a drawn node, the same run (typical, VIN 3.6 V, no
+load) went on through 200 us in a scratch copy. The detector's trip point
+moves by less than its 0.15 V of hysteresis.
 
 2. Regulator path
 =================
