@@ -29,6 +29,10 @@
 .nodeset v(xdut.xcore.xbandgap.xopen.iamp)={0.668-0.000768*hint_dt-0.0398*hint_process}
 +        v(xdut.xcore.iea)={0.8568-0.000516*hint_dt-0.0384*hint_process}
 
+* pass driver's hold and boost, off at the working point
+.nodeset v(xdut.xcore.nhold)={0.51-0.0014*hint_dt} v(xdut.xcore.xdriver.en)=0
++        v(xdut.xcore.xdriver.nbref)={hint_vin-0.669+0.0014*hint_dt}
+
 * regulator path
 .nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600
 +        v(xdut.xcore.ibt)=0.005 v(xdut.xcore.pgate)={hint_vin-0.558+0.00128*hint_dt-41.7*hint_load-0.078*hint_dt*hint_load+0.43*hint_load*(hint_vin-1.6)+0.059*hint_process+0.93*hint_process*hint_load}

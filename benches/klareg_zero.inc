@@ -6,6 +6,7 @@
 .ic v(xdut.xcore.ibt)=0
 .ic v(xdut.xcore.iea)=0
 .ic v(xdut.xcore.ipark)=0
+.ic v(xdut.xcore.nhold)=0
 .ic v(xdut.xcore.pgate)=0
 .ic v(xdut.xcore.sel0)=0
 .ic v(xdut.xcore.sel1)=0
@@ -46,6 +47,8 @@
 .ic v(xdut.xcore.xdomain.nhys)=0
 .ic v(xdut.xcore.xdomain.nsink)=0
 .ic v(xdut.xcore.xdomain.ntail)=0
+.ic v(xdut.xcore.xdriver.en)=0
+.ic v(xdut.xcore.xdriver.nbref)=0
 .ic v(xdut.xcore.xdriver.nsrc)=0
 .ic v(xdut.xcore.xea.nref)=0
 .ic v(xdut.xcore.xea.tail)=0

@@ -306,3 +306,126 @@ or run that covers each case. Rows that are still missed stand in
      - A cascode holds QK's collector near 0.7 V.
      - own row device_vce (devices bench), no value yet (pending). Scratch
        ramps of the bandgap alone give 0.70 to 1.01 V.
+
+4. Findings of the review of the corners and drawn-core work
+============================================================
+
+The landings up to the drawn core were reviewed by rerunning CI in a clean
+clone, by running the main job as a new user would, and by three scratch
+studies: the bandgap's loop broken at PG and swept at every corner, the
+transient stops traced, and the documents read against the netlists. The
+table below gives each case with the row or run that now covers it.
+Figures named by commit come from signoff sim of that commit, drawn core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the loop broken at PG, tt, 27 C, VIN 3.6 V gave a second stable
+       state at PG 1.728 V with VREF at 3.343 V, from the start-up sink's
+       npn, which saturated at high core current and drew base current
+       from NB.
+     - blocks vout_mismatch
+     - bg_startup redesigned (design notes 1.23): no start-up device
+       takes base or gate current from NA, NB or VREF. The release senses
+       a replica of R2 with its own npn.
+     - own rows bg_states (27 points at every corner) and
+       bg_states_mismatch (10 samples at slow_cold, -40 C, VIN 3.6 V), one
+       stable state at each: 27 of 27 at commit 2677f65, all three
+       corners. Planted fault nb_sink (the earlier sink added back) gives
+       2 states at typical, VIN 3.6 V (design notes 1.31).
+   * - E2
+     - 7 of 12 supply runs and both devices runs stopped with "timestep
+       too small", after the kick stack turned on or at the VDDC
+       detector's trip.
+     - blocks the supply and devices rows
+     - kick stack removed; no npn of the start-up saturates hard (design
+       notes 1.32); 10 fF on the detector and latch nodes (note 1.33).
+       Step limit, tolerance and integration method unchanged.
+     - supply and devices benches: 12 of 12 and 2 of 2 runs give values at
+       commit 2677f65.
+   * - E3
+     - Before the core starts on a ramp to 3.6 V, PG follows VIN while the
+       core's drains sit at 0 V: 3.60 V across a kick device, 3.45 V across
+       the amplifier's pair, 3.43 V across the VREF legs.
+     - risks the 3.6 V supply range
+     - PG clamp and a clamp on the amplifier's diode node (design notes
+       1.23 and 1.28); boost on the pass gate while VOUT is low (note
+       1.29).
+     - device_gate at 3.3 V: 3.206 V (slow_cold) and 3.243 V (fast_hot)
+       at commit 2677f65; own rows device_pass_gate (2.57 and 2.59 V) and
+       device_vls_gate (3.00 and 3.06 V).
+   * - E4
+     - In the dip to 0.3 V the test-mux PMOS wells on VIN sit 0.27 V under
+       the tap.
+     - risks the test domain pulling the tap
+     - wells on the higher of VIN and VDDC; not built yet.
+     - supply_well_forward, 0.266 to 0.287 V at commit 2677f65 (pending).
+   * - E5
+     - At slow_cold, VIN 1.6 V, 3 of 30 samples started in more than
+       100 us, and two samples peaked at 0.664 and 0.676 V of VREF.
+     - risks bg_startup and the core supply
+     - the redesigned start-up (design notes 1.23 and 1.27).
+     - bg_startup_mismatch, bg_startup_off_mismatch and
+       bg_startup_peak_mismatch, 30 samples at slow_cold, VIN 1.6 and
+       3.6 V.
+   * - E6
+     - The main job exited with status 2 at typical.
+     - blocks the main job
+     - not mended yet.
+     - make bench in the README (open).
+   * - E7
+     - The design notes recorded attempts rather than the design and
+       contradicted the netlists.
+     - risks every later change
+     - notes that state the present design block by block; bg_startup's
+       is note 1.23.
+     - reading (open for the other blocks).
+
+5. Findings of the review of the second revision
+================================================
+
+The plan's answers to E1 to E4 were read once more. The table below gives
+each finding with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Failing case
+     - Covered by
+   * - F1
+     - A cross-coupled well selector of VIN and VDDC puts VIN - VDDC
+       across its gates.
+     - open, with E4.
+   * - F2
+     - The cascode list named only the core legs and the amplifier pair.
+     - The devices bench takes every MOS of the netlist (device_gate), and
+       the pass device and VLS's pass devices have rows of their own
+       (device_pass_gate, device_vls_gate).
+   * - F3
+     - A start inside the ramp would need 27 uA on PG and a release within
+       about 9 ns.
+     - The start is not inside the ramp. The PG clamp holds PG about one
+       diode below VIN while the core is off (design notes 1.23), and the
+       start follows within 28 to 64 us (bgstart).
+   * - F4
+     - Newton failed at ss, -40 C, 3.6 V from PG 0.39 to 1.86 V, and each
+       failed point cost a full operating point.
+     - The cause was the earlier start-up (design notes 1.30). bgstates
+       steps PG by 0.05 V and fails a run whose sweep stops short (tests
+       in measure.test); a slow_cold sweep takes under 10 s of CPU with the
+       redesigned start-up.
+   * - F5
+     - With the amplifier's output free, the start-up's own loop stayed
+       closed.
+     - bgstates holds PGO and PGI, the amplifier's output, the start-up's
+       injector and clamp, and every gate on PG, on one swept source.
