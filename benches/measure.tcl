@@ -763,6 +763,21 @@ proc measure::held_zeros {nodes currents others} {
     return $zeros
 }
 
+# VREF of the stable state with the highest PG, the working state when
+# there is one state only
+proc measure::state_vref {zeros} {
+    set best ""
+    foreach zero $zeros {
+        if {[dict get $zero stable] && ($best eq "" || [dict get $zero node] > [dict get $best node])} {
+            set best $zero
+        }
+    }
+    if {$best eq ""} {
+        error "no stable state to read VREF from"
+    }
+    return [dict get $best other]
+}
+
 proc measure::stable_count {zeros} {
     set stable 0
     foreach zero $zeros {
@@ -844,6 +859,9 @@ proc measure::bench {name folder} {
                 [lindex [column $run span] 0]
             set zeros [held_zeros [column $data pg] [column $data ipg] [column $data vref]]
             print bg_states [stable_count $zeros]
+            if {[stable_count $zeros]} {
+                print state_vref [state_vref $zeros]
+            }
             foreach zero $zeros {
                 puts [format "zero: pg %.3f V, vref %.3f V, %s" [dict get $zero node] [dict get $zero other] \
                           [expr {[dict get $zero stable] ? "stable" : "unstable"}]]
