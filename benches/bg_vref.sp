@@ -9,12 +9,26 @@ klareg bg_vref bench: bandgap operating point with the drawn core
 * Supply, bandgap and loads
 * ------------------------------------------------------------------------------
 vsupply vin 0 dc {vdd}
-xdut vin 0 vref iea ibt ipark nhold bandgap
+
+* two levels down, so the bandgap is named as in the regulator and shares
+* its operating-point hints
+.subckt bg_vref_core VIN VSS VREF IEA IBT IPARK
+xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
+.ends bg_vref_core
+.subckt bg_vref_top VIN VSS VREF IEA IBT IPARK
+xcore VIN VSS VREF IEA IBT IPARK bg_vref_core
+.ends bg_vref_top
+xdut vin 0 vref iea ibt ipark bg_vref_top
+
+.param hint_vin={vdd}
+.nodeset v(vref)=0.600
+.include bandgap_hints.inc
 
 .include bandgap_loads.inc
 xload vin 0 vref iea ibt ipark bandgap_loads
 
 .control
+.include temperature_hints.inc
 * operating point without the transient fallback
 optran 1 1 1 0 0 0
 save v(vref) i(vsupply)

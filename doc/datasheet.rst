@@ -22,8 +22,14 @@ bandgap to the ATEST pad. It opens only after a 24-bit frame with a fixed
 key is shifted into the serial test port, and it closes on any other frame,
 on TRST_N and while the core supply is low.
 
-Every MOS device is sg13_hv, every resistor rppd and every capacitor
-cap_cmim. Only the bandgap core (bg_core) is drawn. The other blocks are
+The bandgap has exactly one stable operating state at every corner, supply
+and temperature. Its start-up releases once the core's own npn conduct,
+sensed on a replica of R2, and a clamp holds the mirror gates about one
+diode below VIN while the core is off, so that no gate sees more than
+3.3 V in a ramp to 3.6 V or a return from a dip.
+
+Every MOS device is sg13_hv, every resistor rppd (rhigh in the start-up's
+bias) and every capacitor cap_cmim. Only the bandgap core (bg_core) is drawn. The other blocks are
 SPICE netlists, and the decoder is synthesisable SystemVerilog.
 
 2. Block diagram

@@ -4,8 +4,9 @@ klareg is a 1.2 V linear regulator for the core supply of a low-power
 microcontroller, delivered as hard IP on IHP SG13G2. It runs from a battery
 or I/O rail of 1.6 to 3.6 V, delivers 0 to 10 mA, and carries its own
 current-mode (Banba) bandgap and a locked analog test mode. Every MOS device
-is sg13_hv, every resistor rppd and every capacitor cap_cmim. The netlists
-are SPICE subcircuits, one block a file, under `netlist/`.
+is sg13_hv, every resistor rppd (rhigh in the start-up's bias) and every
+capacitor cap_cmim. The netlists are SPICE subcircuits, one block a file,
+under `netlist/`.
 
 ## 1. Block diagram
 
