@@ -74,14 +74,14 @@ build/layout/bg_core.gds: layout/bg_core.tcl
 	    < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	grep '^bg_core:' build/layout/magic.log
 
-# Magic's netlist of the drawn core, as the models configuration simulates it.
+# Magic's netlist of the drawn core, as both configurations simulate it.
 # Its npn13G2 instances come without the selft=0 of the schematic, and the
 # kit's self-heating node then stalls the operating point at -40 C, so the
 # setting is carried over. The dummy ring units, with collector, base and
 # emitter on VSS, are left out as LVS leaves them out, because their internal
 # nodes make the operating point singular.
 build/layout/bg_core.pex.spice: build/layout/bg_core.gds netlist/bg_core.spice signoff/bg_core.toml
-	$(SIGNOFF) extract signoff/bg_core.toml bg_core --out build/layout/extract --to build/layout/extract
+	$(SIGNOFF) extract signoff/bg_core.toml bg_core -D extracted= --out build/layout/extract --to build/layout/extract
 	awk '$$0 ~ / npn13g2 / { if ($$2 == $$3 && $$3 == $$4) next; $$0 = $$0 " selft=0" } { print }' \
 	    build/layout/extract/bg_core.spice > $@.part
 	grep -q 'npn13g2.*selft=0' $@.part

@@ -494,6 +494,20 @@ estimate nearer to a drawn node, the same run (typical, VIN 3.6 V, no
 load) went on through 200 us in a scratch copy. The detector's trip point
 moves by less than its 0.15 V of hysteresis.
 
+1.34 The drawn core's own bench with self-heating on
+-----------------------------------------------------
+
+The bg_core configuration extracted the layout itself, so its npn13G2 units
+kept the kit's self-heating, which the project's extraction switches off
+with selft=0. With the redesigned start-up the bg_vref operating point at
+typical, VIN 3.3 V then failed in Newton, gmin and source stepping after
+"The temperature limiting function received NaN", while the same bandgap
+converged by Newton in bgstart. That configuration now simulates the
+project's extraction, like klareg.toml, and its bench shares the bandgap
+hints. A planted short in the drawn R1 can then no longer reach the bench,
+because the project's extraction is made only from a layout that matches
+its schematic, so that fault is now caught by LVS.
+
 2. Regulator path
 =================
 

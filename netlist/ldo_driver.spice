@@ -12,9 +12,8 @@ xr_deg   nsrc  VSS   VSS        rppd         w=1u   l=19.2u
 xmp_dio  PG    PG    VIN   VIN  sg13_hv_pmos w=5u   l=0.5u as=1.7p   ad=1.7p   ps=10.68u  pd=10.68u
 
 * A sixteenth of the bandgap's NHOLD diode, 0.6 to 5 nA that needs no
-* start-up. It holds PG a diode below VIN, 2.9 V or less at VIN 3.6 V, while
-* VOUT is at 0 V and the driver is off. The pass copies it as about 2.5 uA at
-* most, under the divider's 5 uA.
+* start-up, so the diode never floats while the driver is off. The pass
+* copies it as about 2.5 uA at most, under the divider's 5 uA.
 xmn_hold PG    NHOLD VSS   VSS  sg13_hv_nmos w=0.5u l=4u   as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 * Boost while VOUT is low. A copy of NHOLD's current feeds the diode at en
 * until VOUT passes about 0.7 V and turns the steal device on. Until then
