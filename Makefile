@@ -52,7 +52,7 @@ build/testmode/tm_decoder.vvp: rtl/tm_decoder.sv
 	iverilog -g2012 -s tm_decoder -o $@.part $<
 	mv $@.part $@
 
-# Terminal nodes of every MOS and npn, saved by the devices bench, with the
+# Terminal nodes of every MOS and npn, saved by the supply bench, with the
 # drawn bg_core as it is simulated
 build/bench/device_nodes.inc: benches/devices.tcl $(wildcard netlist/*.spice) build/layout/bg_core.pex.spice
 	mkdir -p build/bench

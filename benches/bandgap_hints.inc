@@ -26,7 +26,7 @@
 
 * start-up: QM holds ns near 10 mV once released and QS holds rr at one
 * VBE, which Newton does not find from 0 V
-.nodeset v(xdut.xcore.xbandgap.xopen.xstart.ns)={0.0114+0.0029*hint_process-0.002*hint_process*hint_process}
-+        v(xdut.xcore.xbandgap.xopen.xstart.rr)={0.626-0.0015*hint_dt-0.043*hint_process+0.042*hint_process*hint_process}
+.nodeset v(xdut.xcore.xbandgap.xopen.xstart.ns)=0.0115
++        v(xdut.xcore.xbandgap.xopen.xstart.rr)={0.626-0.0015*hint_dt}
 +        v(xdut.xcore.xbandgap.xopen.xstart.vbias)={hint_vin-0.8}
 +        v(xdut.xcore.xbandgap.xopen.vclamp)={0.8*(hint_vin-0.8)}

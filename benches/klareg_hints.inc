@@ -30,8 +30,8 @@
 +        v(xdut.xcore.iea)={0.8568-0.000516*hint_dt-0.0384*hint_process}
 
 * pass driver's hold and boost, off at the working point
-.nodeset v(xdut.xcore.nhold)={0.51-0.0014*hint_dt} v(xdut.xcore.xdriver.en)=0
-+        v(xdut.xcore.xdriver.nbref)={hint_vin-0.669+0.0014*hint_dt}
+.nodeset v(xdut.xcore.nhold)={0.509-0.0008*hint_dt-0.035*hint_process} v(xdut.xcore.xdriver.en)=0
++        v(xdut.xcore.xdriver.nbref)={hint_vin-0.669+0.0006*hint_dt+0.035*hint_process}
 
 * regulator path
 .nodeset v(vout)=1.20 v(xdut.xcore.vref)=0.600 v(xdut.xcore.ipark)=0.600 v(xdut.xcore.tap)=0.600

@@ -1,8 +1,10 @@
-klareg supply bench: VOUT and VREF through supply ramps and dips
+klareg supply bench: VOUT, VREF and device voltages through supply ramps and dips
 * ------------------------------------------------------------------------------
 * supply.sp    ramps and dips of VIN from all nodes at 0
 * ------------------------------------------------------------------------------
 .include ../netlist/klareg.spice
+* every device terminal, for the device voltages
+.include ../build/bench/device_nodes.inc
 .param iload=1m
 
 .include supply_events.inc
@@ -70,5 +72,7 @@ let ipark = v(xdut.xcore.ipark)
 let ibt = v(xdut.xcore.ibt)
 let atest = v(atest)
 wrdata supply.data vin vout vref well ntap ipark ibt atest
+set filetype=binary
+write devices.raw
 .endc
 .end

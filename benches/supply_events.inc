@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* supply_events.inc    supply ramps and dips of the supply and devices benches
+* supply_events.inc    supply ramps and dips of the supply bench
 * ------------------------------------------------------------------------------
 * A 10 us ramp from 0, then dips to 0.6 V for 1 ms, to 0.3 V for 50 us and to
 * 0.9 V for 200 us, with 1 us edges, each level held for 300 us

@@ -1179,6 +1179,22 @@ changed matrix. The .ci/run of commit 2e0ab96, with two procs shared and
 documents changed, gave the same values file and used 172 minutes of CPU
 time in 25 minutes 19 seconds, 7% more than that of 96911c8.
 
+4.17 CPU time after the start-up redesign
+-----------------------------------------
+
+With every supply and devices run going through its whole schedule, the
+.ci/run of commit 3b23f3f took 177 CPU minutes before its signoff step
+stopped on a fault. Estimated from the run folders' times, vout took 43.5
+minutes, supply 41.4 (8 runs), testmode 28.4, bgstart 24.0, devices 10.5
+and bgstates 2.3. The devices bench repeated two of the supply runs, so the
+supply bench now saves every device terminal and its post runs both
+measurements, and the device rows take their figures from its runs at
+VIN 3.6 V and 1 mA. The slow-ramp rows of bgstart now run at the two process
+extremes only, as the supply rows do, because every typical figure lay
+within their range. The 100 ns step limit of the whole-circuit transients
+stays: with 0.5 us the supply run at fast_hot, 3.6 V and 1 mA stopped at
+35.9 us (scratch copy).
+
 5. Layout
 =========
 

@@ -349,8 +349,10 @@ extracted.
      - kick stack removed; no npn of the start-up saturates hard (design
        notes 1.32); 10 fF on the detector and latch nodes (note 1.33).
        Step limit, tolerance and integration method unchanged.
-     - supply and devices benches: 12 of 12 and 2 of 2 runs give values at
-       commit 2677f65.
+     - supply and devices benches: 12 of 12 and 2 of 2 runs gave values in
+       signoff sim at commit 2677f65, and 8 of 8 and 2 of 2 in the .ci/run
+       of commit 3b23f3f. The supply bench now also gives the device
+       voltages (design notes 4.17).
    * - E3
      - Before the core starts on a ramp to 3.6 V, PG follows VIN while the
        core's drains sit at 0 V: 3.60 V across a kick device, 3.45 V across
@@ -408,7 +410,7 @@ each finding with what now covers it.
      - open, with E4.
    * - F2
      - The cascode list named only the core legs and the amplifier pair.
-     - The devices bench takes every MOS of the netlist (device_gate), and
+     - The supply bench takes every MOS of the netlist (device_gate), and
        the pass device and VLS's pass devices have rows of their own
        (device_pass_gate, device_vls_gate).
    * - F3
