@@ -1189,11 +1189,14 @@ minutes, supply 41.4 (8 runs), testmode 28.4, bgstart 24.0, devices 10.5
 and bgstates 2.3. The devices bench repeated two of the supply runs, so the
 supply bench now saves every device terminal and its post runs both
 measurements, and the device rows take their figures from its runs at
-VIN 3.6 V and 1 mA. The slow-ramp rows of bgstart now run at the two process
-extremes only, as the supply rows do, because every typical figure lay
-within their range. The 100 ns step limit of the whole-circuit transients
-stays: with 0.5 us the supply run at fast_hot, 3.6 V and 1 mA stopped at
-35.9 us (scratch copy).
+VIN 3.6 V and 1 mA. The .ci/run of commit c54e7cf with that change and the
+supply and slow-ramp rows at the two process extremes still took 196 CPU
+minutes, every bench some 14% slower than in the earlier run. The supply
+rows and the slow-ramp rows of bgstart now run at slow_cold only, the
+corner of each row's worst figure in both runs, and fast_hot keeps the one
+supply run that the device rows need. The 100 ns step limit of the
+whole-circuit transients stays: with 0.5 us the supply run at fast_hot,
+3.6 V and 1 mA stopped at 35.9 us (scratch copy).
 
 5. Layout
 =========
