@@ -170,7 +170,7 @@ corner). The conditions of each row are in the sign-off configuration.
 =============================
 
 Every figure of this section comes from `signoff run signoff/klareg.toml`
-within the `.ci/run` of commit 96911c8 in a clean clone. bg_core is simulated
+within the `.ci/run` of commit d5397b9 in a clean clone. bg_core is simulated
 from its extracted layout and every other block from its schematic with
 junction areas and estimated wire loads. Figures named as the model's come
 from the real-number model, fitted at the same corner.
@@ -204,28 +204,28 @@ figure at the typical corner (the median of its runs, without mismatch).
      - 10 mA, slow corner, -40 and 85 C, VOUT 1% under its value at VIN 2.5 V
      - 0.185
      -
-     - 0.203
+     - 0.193
      - V
      - max 0.3
    * - phase margin
      - 0.1 and 10 mA
-     - 72.0
-     - 74.4
-     - 78.3
+     - 71.9
+     - 74.5
+     - 78.6
      - deg
      - min 50
    * - gain margin
      - 0.1 and 10 mA, above three times the unity-gain frequency
-     - 11.2
+     - 10.9
      - 11.9
      - 12.5
      - dB
      - min 10
    * - supply rejection
      - 10 kHz, 10 mA, VIN 1.8 and 3.6 V
-     - 46.4
-     - 48.6
-     - 51.3
+     - 46.6
+     - 64.5
+     - 66.7
      - dB
      - min 40
    * - undershoot
@@ -237,30 +237,30 @@ figure at the typical corner (the median of its runs, without mismatch).
      - max 40
    * - start-up time
      - VIN 0 to 1.6 V in 10 us from all nodes at 0, 1 mA, VOUT within 1%
-     - 119.7
-     - 125.0
-     - 131.1
+     - 77.7
+     - 85.2
+     - 101.3
      - us
      - max 200
    * - quiescent current
      - typical, no load, test mode off, from all nodes at 0
      -
-     - 47.2
+     - 47.7
      -
      - uA
      - max 60
    * - output noise (stretch)
      - 10 Hz to 100 kHz, 10 mA, estimated from .noise
-     - 193
+     - 194
      - 204
-     - 210
+     - 209
      - uVrms
      - max 60, not met
    * - bandgap start-up time
      - VIN 1.6 and 3.6 V in 10 us, VREF within its window
-     - 49.3
-     - 65.0
-     - 90.9
+     - 28.5
+     - 38.5
+     - 64.3
      - us
      - max 100
    * - test read error
@@ -272,9 +272,9 @@ figure at the typical corner (the median of its runs, without mismatch).
      - max 1
    * - model error (model)
      - largest VOUT difference over 27 points of VIN, load and temperature
-     - 0.29
-     - 0.29
-     - 0.31
+     - 0.32
+     - 0.33
+     - 0.67
      - mV
      - max 3
 
@@ -302,7 +302,7 @@ stand together. A row missing from a corner does not run there.
      - 1.164 to 1.236
      - typical
      - 2
-     - 1.197
+     - 1.196
      - 1.2
      - 1.204
      - V
@@ -326,105 +326,81 @@ stand together. A row missing from a corner does not run there.
      -
      - fast_hot
      - 4
-     - 1.19
-     - 1.195
-     - 1.2
-     - V
-   * - vout_mismatch
-     - 1.164 to 1.236
-     - typical
-     - 360
-     - 1.184
-     - 1.198
-     - 1.216
-     - V
-   * -
-     -
-     - slow_cold
-     - 360
-     - 1.191
-     - 1.204
-     - 1.223
-     - V
-   * -
-     -
-     - fast_hot
-     - 360
-     - 1.179
+     - 1.189
      - 1.194
-     - 1.211
+     - 1.199
      - V
    * - dropout
      - max 0.3
      - slow_cold
      - 2
-     - 0.1852
-     - 0.194
-     - 0.2028
+     - 0.1855
+     - 0.1891
+     - 0.1927
      - V
    * - phase_margin
      - min 50
      - typical
      - 2
-     - 74.05
-     - 74.38
-     - 74.7
+     - 74.02
+     - 74.46
+     - 74.89
      - deg
    * -
      -
      - slow_cold
      - 2
-     - 71.99
-     - 72.04
-     - 72.09
+     - 71.89
+     - 72
+     - 72.1
      - deg
    * -
      -
      - fast_hot
      - 2
-     - 78.15
-     - 78.21
-     - 78.26
+     - 78.18
+     - 78.38
+     - 78.58
      - deg
    * - psr
      - min 40
      - typical
      - 2
-     - 47.9
-     - 48.58
-     - 49.25
+     - 62.71
+     - 64.54
+     - 66.38
      - dB
    * -
      -
      - slow_cold
      - 2
-     - 46.39
-     - 47.66
-     - 48.93
+     - 62.91
+     - 64.8
+     - 66.69
      - dB
    * -
      -
      - fast_hot
      - 2
-     - 49.5
-     - 50.41
-     - 51.32
+     - 46.57
+     - 55.2
+     - 63.82
      - dB
    * - undershoot
      - max 0.04
      - typical
      - 1
-     - 0.006471
-     - 0.006471
-     - 0.006471
+     - 0.006473
+     - 0.006473
+     - 0.006473
      - V
    * -
      -
      - slow_cold
      - 1
-     - 0.005938
-     - 0.005938
-     - 0.005938
+     - 0.00594
+     - 0.00594
+     - 0.00594
      - V
    * -
      -
@@ -438,177 +414,177 @@ stand together. A row missing from a corner does not run there.
      - max 200
      - typical
      - 1
-     - 125
-     - 125
-     - 125
+     - 85.16
+     - 85.16
+     - 85.16
      - us
    * -
      -
      - slow_cold
      - 1
-     - 131.1
-     - 131.1
-     - 131.1
+     - 101.3
+     - 101.3
+     - 101.3
      - us
    * -
      -
      - fast_hot
      - 1
-     - 119.7
-     - 119.7
-     - 119.7
+     - 77.74
+     - 77.74
+     - 77.74
      - us
    * - iq
      - max 60
      - typical
      - 1
-     - 47.22
-     - 47.22
-     - 47.22
+     - 47.75
+     - 47.75
+     - 47.75
      - uA
    * - noise
      - max 60 (stretch)
      - typical
      - 1
-     - 204.5
-     - 204.5
-     - 204.5
+     - 203.5
+     - 203.5
+     - 203.5
      - uV
    * -
      -
      - slow_cold
      - 1
-     - 193.3
-     - 193.3
-     - 193.3
+     - 193.9
+     - 193.9
+     - 193.9
      - uV
    * -
      -
      - fast_hot
      - 1
-     - 210.5
-     - 210.5
-     - 210.5
+     - 208.8
+     - 208.8
+     - 208.8
      - uV
    * - bg_phase_margin
      - min 50
      - typical
      - 1
-     - 64.48
-     - 64.48
-     - 64.48
+     - 64.12
+     - 64.12
+     - 64.12
      - deg
    * -
      -
      - slow_cold
      - 1
-     - 66
-     - 66
-     - 66
+     - 64.87
+     - 64.87
+     - 64.87
      - deg
    * -
      -
      - fast_hot
      - 1
-     - 62.04
-     - 62.04
-     - 62.04
+     - 62.41
+     - 62.41
+     - 62.41
      - deg
    * - bg_startup
      - max 100
      - typical
      - 2
-     - 51.59
-     - 65.02
-     - 78.44
+     - 30.42
+     - 38.48
+     - 46.53
      - us
    * -
      -
      - slow_cold
      - 2
-     - 65.02
-     - 77.95
-     - 90.87
+     - 34.58
+     - 49.42
+     - 64.26
      - us
    * -
      -
      - fast_hot
      - 2
-     - 49.34
-     - 62.12
-     - 74.89
+     - 28.45
+     - 31.63
+     - 34.82
      - us
    * - bg_startup_off
      - max 0.1
      - typical
      - 2
-     - 5.129e-07
-     - 8.023e-07
-     - 1.092e-06
+     - 1.522e-07
+     - 1.674e-07
+     - 1.827e-07
      - uA
    * -
      -
      - slow_cold
      - 2
-     - 7.038e-11
-     - 1.18e-10
-     - 1.655e-10
+     - 3.22e-11
+     - 3.629e-11
+     - 4.038e-11
      - uA
    * -
      -
      - fast_hot
      - 2
-     - 0.0001066
-     - 0.0001517
-     - 0.0001968
+     - 2.659e-05
+     - 2.904e-05
+     - 3.149e-05
      - uA
    * - test_read
      - max 1
      - typical
      - 2
-     - 0.3007
-     - 0.3031
-     - 0.3056
+     - 0.301
+     - 0.3033
+     - 0.3057
      - %
    * -
      -
      - slow_cold
      - 2
-     - 0.3275
-     - 0.33
-     - 0.3325
+     - 0.3283
+     - 0.3305
+     - 0.3328
      - %
    * -
      -
      - fast_hot
      - 2
-     - 0.2742
-     - 0.2765
-     - 0.2788
+     - 0.2743
+     - 0.2766
+     - 0.2789
      - %
    * - model_error
      - max 3
      - typical
      - 1
-     - 0.2906
-     - 0.2906
-     - 0.2906
+     - 0.3316
+     - 0.3316
+     - 0.3316
      - mV
    * -
      -
      - slow_cold
      - 1
-     - 0.3148
-     - 0.3148
-     - 0.3148
+     - 0.316
+     - 0.316
+     - 0.316
      - mV
    * -
      -
      - fast_hot
      - 1
-     - 0.3133
-     - 0.3133
-     - 0.3133
+     - 0.6743
+     - 0.6743
+     - 0.6743
      - mV
    * - decoder_failures
      - max 0
@@ -654,73 +630,73 @@ stand together. A row missing from a corner does not run there.
      - min 10
      - typical
      - 2
-     - 11.57
-     - 11.9
-     - 12.22
+     - 11.71
+     - 11.93
+     - 12.15
      - dB
    * -
      -
      - slow_cold
      - 2
-     - 11.97
+     - 12
      - 12.25
-     - 12.53
+     - 12.5
      - dB
    * -
      -
      - fast_hot
      - 2
-     - 11.15
-     - 11.16
-     - 11.16
+     - 10.92
+     - 11
+     - 11.09
      - dB
    * - tester_phase_margin
      - min 50
      - typical
      - 2
-     - 70.66
-     - 73.25
-     - 75.85
+     - 70.83
+     - 73.35
+     - 75.88
      - deg
    * -
      -
      - slow_cold
      - 2
-     - 69.04
-     - 71.62
-     - 74.2
+     - 69.05
+     - 71.6
+     - 74.15
      - deg
    * -
      -
      - fast_hot
      - 2
-     - 74.27
-     - 76.67
-     - 79.08
+     - 74.61
+     - 76.87
+     - 79.13
      - deg
    * - tester_gain_margin
      - min 10
      - typical
      - 2
-     - 11.49
-     - 11.95
-     - 12.41
+     - 11.43
+     - 11.71
+     - 11.99
      - dB
    * -
      -
      - slow_cold
      - 2
-     - 11.67
+     - 11.63
      - 11.97
-     - 12.28
+     - 12.3
      - dB
    * -
      -
      - fast_hot
      - 2
-     - 10.69
-     - 11.27
-     - 11.86
+     - 10.64
+     - 11.12
+     - 11.6
      - dB
    * - bg_started
      - min 1
@@ -749,38 +725,30 @@ stand together. A row missing from a corner does not run there.
    * - bg_startup_mismatch
      - max 100
      - slow_cold
-     - 30
-     - 76.24
-     - 91.04
-     - 109.8
+     - 60
+     - 32.72
+     - 47.39
+     - 79.37
      - us
    * - bg_startup_off_mismatch
      - max 0.1
      - slow_cold
-     - 30
-     - 5.451e-11
-     - 6.884e-11
-     - 1.007e-10
+     - 60
+     - 2.956e-11
+     - 3.608e-11
+     - 4.439e-11
      - uA
+   * - bg_startup_peak_mismatch
+     - max 0.65
+     - slow_cold
+     - 60
+     - 0.5978
+     - 0.6043
+     - 0.6413
+     - V
    * - bg_slow_ramp
      - min 1
-     - typical
-     - 2
-     - 1
-     - 1
-     - 1
-     - count
-   * -
-     -
      - slow_cold
-     - 2
-     - 1
-     - 1
-     - 1
-     - count
-   * -
-     -
-     - fast_hot
      - 2
      - 1
      - 1
@@ -788,52 +756,52 @@ stand together. A row missing from a corner does not run there.
      - count
    * - bg_slow_ramp_peak
      - max 0.65
-     - typical
-     - 2
-     - 0.6005
-     - 0.6007
-     - 0.6008
-     - V
-   * -
-     -
      - slow_cold
      - 2
+     - 0.6024
+     - 0.6026
      - 0.6027
-     - 0.6117
-     - 0.6206
-     - V
-   * -
-     -
-     - fast_hot
-     - 2
-     - 0.5976
-     - 0.5977
-     - 0.5979
      - V
    * - bg_slow_ramp_off
      - max 0.1
-     - typical
+     - slow_cold
      - 2
-     - 5.129e-07
-     - 8.023e-07
-     - 1.092e-06
+     - 3.22e-11
+     - 3.629e-11
+     - 4.038e-11
      - uA
+   * - bg_states
+     - 1 to 1
+     - typical
+     - 9
+     - 1
+     - 1
+     - 1
+     - count
    * -
      -
      - slow_cold
-     - 2
-     - 7.038e-11
-     - 1.18e-10
-     - 1.655e-10
-     - uA
+     - 9
+     - 1
+     - 1
+     - 1
+     - count
    * -
      -
      - fast_hot
-     - 2
-     - 0.0001066
-     - 0.0001517
-     - 0.0001968
-     - uA
+     - 9
+     - 1
+     - 1
+     - 1
+     - count
+   * - bg_states_mismatch
+     - 1 to 1
+     - slow_cold
+     - 10
+     - 1
+     - 1
+     - 1
+     - count
    * - startup_preset_closed
      - max 0
      - typical
@@ -882,6 +850,118 @@ stand together. A row missing from a corner does not run there.
      - 1
      - 1
      - count
+   * - supply_vout_peak
+     - max 1.32
+     - slow_cold
+     - 4
+     - 1.207
+     - 1.208
+     - 1.209
+     - V
+   * - supply_vref_peak
+     - max 0.65
+     - slow_cold
+     - 4
+     - 0.6024
+     - 0.6124
+     - 0.6285
+     - V
+   * - supply_recovery
+     - max 200
+     - slow_cold
+     - 2
+     - 47.25
+     - 69.39
+     - 91.53
+     - us
+   * - supply_well_forward
+     - max 0
+     - slow_cold
+     - 4
+     - 0.2704
+     - 0.2796
+     - 0.2869
+     - V
+   * - device_gate
+     - max 3.3
+     - slow_cold
+     - 1
+     - 3.206
+     - 3.206
+     - 3.206
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 3.243
+     - 3.243
+     - 3.243
+     - V
+   * - device_pass_gate
+     - max 3.3
+     - slow_cold
+     - 1
+     - 2.572
+     - 2.572
+     - 2.572
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 2.594
+     - 2.594
+     - 2.594
+     - V
+   * - device_vls_gate
+     - max 3.3
+     - slow_cold
+     - 1
+     - 3.004
+     - 3.004
+     - 3.004
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 3.054
+     - 3.054
+     - 3.054
+     - V
+   * - device_vce
+     - max 1.6
+     - slow_cold
+     - 1
+     - 0.7667
+     - 0.7667
+     - 0.7667
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 0.6206
+     - 0.6206
+     - 0.6206
+     - V
+   * - device_reverse_vbe
+     - max 1.0
+     - slow_cold
+     - 1
+     - 0.002622
+     - 0.002622
+     - 0.002622
+     - V
+   * -
+     -
+     - fast_hot
+     - 1
+     - 0.001372
+     - 0.001372
+     - 0.001372
+     - V
 
 5.3 Model
 ---------
@@ -1144,21 +1224,19 @@ project's own check of the LU.b and wide-line spacing rules are clean
 10. Open items
 ==============
 
-The rows below are not met yet and stand in `signoff/pending`, with their
-best figures and recorded attempts. Every row of the specification is met,
-apart from the noise stretch.
+The items below are not met yet and stand in `signoff/pending`, with their
+best figures and recorded attempts. Every other row of the specification
+is met, apart from the noise stretch.
 
-* bg_startup_mismatch: 3 of 30 mismatch samples at slow_cold, VIN 1.6 V
-  start in more than 100 us (worst 109.8 us), two attempts recorded.
-* supply_vout_peak, supply_vref_peak, supply_recovery and
-  supply_well_forward: 7 of 12 runs of the ramp and dip bench stop with
-  "timestep too small" in the npn array. In the 5 that finish VOUT peaks at
-  1.197 to 1.210 V, VREF at 0.621 to 0.6501 V, recovery takes 109.9 and
-  121.3 us, and the tap stands 0.266 to 0.279 V above the test-mux wells
-  in the dip to 0.3 V.
-* device_gate, device_vce and device_reverse_vbe: both runs at VIN 3.6 V
-  stop at 1.301 ms. Up to the stop the first kick device of bg_startup sees
-  3.60 V across its gate, over the 3.3 V rating, with three attempts
-  recorded.
-* The noise stretch (193 to 210 uVrms against 60) waits for the VREF
+* vout_mismatch: the operating point of one of 1,080 runs (slow_cold,
+  10 mA, -40 C, VIN 3.6 V, sample 22) fails to converge. The other 1,079
+  lie from 1.1798 to 1.2231 V, and a transient of that sample from all
+  nodes at 0 settles at 1.1962 V.
+* supply_well_forward: in the dip to 0.3 V the tap stands 0.27 to 0.29 V
+  above the test-mux PMOS wells, which sit on VIN. Wells on the higher of
+  VIN and VDDC are not built yet.
+* The planted fault nb_sink gives two stable bandgap states at typical,
+  VIN 3.6 V, but its sweeps at -40 C give no figure, so it is not counted
+  as caught.
+* The noise stretch (about 190 to 210 uVrms against 60) waits for the VREF
   low-pass.

@@ -469,7 +469,13 @@ states and does not judge which one remains, which the bg_started row of
 bgstart does. The planted fault is now the earlier start-up's QK sink
 added beside QS, which keeps the working state and brings back the
 second state of review E1 (2 stable states at typical, 27 and 85 C,
-VIN 3.6 V, in signoff sim of a patched copy).
+VIN 3.6 V, in signoff sim of a patched copy). Its sweeps at typical, -40 C
+fail to converge, on the sink's own gmin-level nodes (note 1.30), so in CI
+the row gives no value there and signoff does not count the fault as
+caught. It stays planted and on the pending list. The cut injector is
+planted beside it for bg_states (startup_cut_states), which brings back the
+zero-current state at all 9 points of typical (signoff sim of a patched
+copy) and is caught.
 
 1.32 A saturated npn stopped the whole-circuit transients
 ---------------------------------------------------------
@@ -507,6 +513,22 @@ project's extraction, like klareg.toml, and its bench shares the bandgap
 hints. A planted short in the drawn R1 can then no longer reach the bench,
 because the project's extraction is made only from a layout that matches
 its schematic, so that fault is now caught by LVS.
+
+1.35 Figures that moved with the redesign, not traced
+-----------------------------------------------------
+
+In the .ci/run of commit d5397b9, 29 of the 1,094 vout operating points
+still needed dynamic gmin stepping (24 at typical, -40 C, VIN 1.6 V, and 5
+at slow_cold, -40 C), against 61 before the hints of the release and hold
+nodes were refitted, and one (slow_cold, 10 mA, -40 C, VIN 3.6 V, sample
+22) failed. For that sample the 16 main nodes set to the values of a
+transient that settles in the working state, each group of hints left out
+in turn, and 400 Newton iterations did not converge either, so the cause
+was not found. The supply rejection at 10 kHz rose from 47.9 and 46.4 dB to
+62.7 and 62.9 dB at typical and slow_cold, because a notch near 5 to 8 kHz
+now lies beside the 10 kHz point (doc/plots/psr.png); at fast_hot it stayed
+at 46.6 dB. The model's error at fast_hot rose from 0.31 to 0.67 mV. The
+causes of both were not traced.
 
 2. Regulator path
 =================

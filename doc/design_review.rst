@@ -338,9 +338,11 @@ extracted.
        a replica of R2 with its own npn.
      - own rows bg_states (27 points at every corner) and
        bg_states_mismatch (10 samples at slow_cold, -40 C, VIN 3.6 V), one
-       stable state at each: 27 of 27 at commit 2677f65, all three
-       corners. Planted fault nb_sink (the earlier sink added back) gives
-       2 states at typical, VIN 3.6 V (design notes 1.31).
+       stable state at each in the .ci/run of commit 3b23f3f. The planted
+       fault startup_cut_states (no injector) gives two states and is
+       caught. The planted fault nb_sink (the earlier sink added back)
+       gives two states at typical, VIN 3.6 V, but no figure at -40 C, so
+       it is not counted as caught (pending, design notes 1.31).
    * - E2
      - 7 of 12 supply runs and both devices runs stopped with "timestep
        too small", after the kick stack turned on or at the VDDC
@@ -377,7 +379,8 @@ extracted.
      - the redesigned start-up (design notes 1.23 and 1.27).
      - bg_startup_mismatch, bg_startup_off_mismatch and
        bg_startup_peak_mismatch, 30 samples at slow_cold, VIN 1.6 and
-       3.6 V.
+       3.6 V: start in 32.7 to 79.4 us, VREF peak 0.5978 to 0.6413 V, in
+       the .ci/run of commit 3b23f3f.
    * - E6
      - The main job exited with status 2 at typical.
      - blocks the main job
