@@ -1205,7 +1205,7 @@ time in 25 minutes 19 seconds, 7% more than that of 96911c8.
 -----------------------------------------
 
 With every supply and devices run going through its whole schedule, the
-.ci/run of commit 3b23f3f took 177 CPU minutes before its signoff step
+.ci/run of commit 216ff24 took 177 CPU minutes before its signoff step
 stopped on a fault. Estimated from the run folders' times, vout took 43.5
 minutes, supply 41.4 (8 runs), testmode 28.4, bgstart 24.0, devices 10.5
 and bgstates 2.3. The devices bench repeated two of the supply runs, so the

@@ -338,7 +338,7 @@ extracted.
        a replica of R2 with its own npn.
      - own rows bg_states (27 points at every corner) and
        bg_states_mismatch (10 samples at slow_cold, -40 C, VIN 3.6 V), one
-       stable state at each in the .ci/run of commit 3b23f3f. The planted
+       stable state at each in the .ci/run of commit 216ff24. The planted
        fault startup_cut_states (no injector) gives two states and is
        caught. The planted fault nb_sink (the earlier sink added back)
        gives two states at typical, VIN 3.6 V, but no figure at -40 C, so
@@ -353,7 +353,7 @@ extracted.
        Step limit, tolerance and integration method unchanged.
      - supply and devices benches: 12 of 12 and 2 of 2 runs gave values in
        signoff sim at commit 2677f65, and 8 of 8 and 2 of 2 in the .ci/run
-       of commit 3b23f3f. The supply bench now also gives the device
+       of commit 216ff24. The supply bench now also gives the device
        voltages (design notes 4.17).
    * - E3
      - Before the core starts on a ramp to 3.6 V, PG follows VIN while the
@@ -380,7 +380,7 @@ extracted.
      - bg_startup_mismatch, bg_startup_off_mismatch and
        bg_startup_peak_mismatch, 30 samples at slow_cold, VIN 1.6 and
        3.6 V: start in 32.7 to 79.4 us, VREF peak 0.5978 to 0.6413 V, in
-       the .ci/run of commit 3b23f3f.
+       the .ci/run of commit 216ff24.
    * - E6
      - The main job exited with status 2 at typical.
      - blocks the main job
