@@ -10,15 +10,8 @@ klareg bg_vref bench: bandgap operating point with the drawn core
 * ------------------------------------------------------------------------------
 vsupply vin 0 dc {vdd}
 
-* two levels down, so the bandgap is named as in the regulator and shares
-* its operating-point hints
-.subckt bg_vref_core VIN VSS VREF IEA IBT IPARK
-xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
-.ends bg_vref_core
-.subckt bg_vref_top VIN VSS VREF IEA IBT IPARK
-xcore VIN VSS VREF IEA IBT IPARK bg_vref_core
-.ends bg_vref_top
-xdut vin 0 vref iea ibt ipark bg_vref_top
+.include bandgap_named.inc
+xdut vin 0 vref iea ibt ipark bandgap_named
 
 .param hint_vin={vdd}
 .nodeset v(vref)=0.600

@@ -22,15 +22,8 @@ klareg bgstart bench: bandgap start-up from all nodes at 0
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vin 0.1
 
-* two levels down, so the bandgap is named as in the regulator and shares
-* its operating-point hints
-.subckt bgstart_core VIN VSS VREF IEA IBT IPARK
-xbandgap VIN VSS VREF IEA IBT IPARK NHOLD bandgap
-.ends bgstart_core
-.subckt bgstart_top VIN VSS VREF IEA IBT IPARK
-xcore VIN VSS VREF IEA IBT IPARK bgstart_core
-.ends bgstart_top
-xdut vin 0 vref iea ibt ipark bgstart_top
+.include bandgap_named.inc
+xdut vin 0 vref iea ibt ipark bandgap_named
 
 .param hint_vin={vdd}
 .nodeset v(vref)=0.600

@@ -495,10 +495,12 @@ replica, and QM copies it, so QM's base drive follows what it can sink.
 With the start-up mended, the supply runs at typical and fast_hot stopped
 with "timestep too small" where VOUT passed 0.72 to 0.81 V, at the VDDC
 detector's trip and the release of the level shifters. Their inner nodes
-carried wire loads of 1 to 2 fF. With 10 fF on each, a wire and via
-estimate nearer to a drawn node, the same run (typical, VIN 3.6 V, no
-load) went on through 200 us in a scratch copy. The detector's trip point
-moves by less than its 0.15 V of hysteresis.
+carried wire loads of 1 to 2 fF. With 10 fF on each the same run
+(typical, VIN 3.6 V, no load) went on through 200 us in a scratch copy, and
+every supply run since goes through. 10 fF is more than the wiring of such
+a node alone, so the load stands in for capacitance that a drawn test
+domain must carry, and it stays on the pending list (detector_loads). The
+detector's trip point was not measured again after the change.
 
 1.34 The drawn core's own bench with self-heating on
 -----------------------------------------------------

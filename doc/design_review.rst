@@ -415,22 +415,27 @@ each finding with what now covers it.
      - The cascode list named only the core legs and the amplifier pair.
      - The supply bench takes every MOS of the netlist (device_gate), and
        the pass device and VLS's pass devices have rows of their own
-       (device_pass_gate, device_vls_gate).
+       (device_pass_gate, device_vls_gate): at most 3.243, 2.594 and
+       3.054 V in the .ci/run of commit d5397b9.
    * - F3
      - A start inside the ramp would need 27 uA on PG and a release within
        about 9 ns.
      - The start is not inside the ramp. The PG clamp holds PG about one
        diode below VIN while the core is off (design notes 1.23), and the
-       start follows within 28 to 64 us (bgstart).
+       start follows within 28.5 to 64.3 us (bg_startup, .ci/run of commit
+       d5397b9).
    * - F4
      - Newton failed at ss, -40 C, 3.6 V from PG 0.39 to 1.86 V, and each
        failed point cost a full operating point.
      - The cause was the earlier start-up (design notes 1.30). bgstates
        steps PG by 0.05 V and fails a run whose sweep stops short (tests
-       in measure.test); a slow_cold sweep takes under 10 s of CPU with the
-       redesigned start-up.
+       in measure.test); the 37 sweeps of bg_states and bg_states_mismatch
+       took about 2.5 CPU minutes in all in the .ci/run of commit d5397b9,
+       every point converged.
    * - F5
      - With the amplifier's output free, the start-up's own loop stayed
        closed.
      - bgstates holds PGO and PGI, the amplifier's output, the start-up's
-       injector and clamp, and every gate on PG, on one swept source.
+       injector and clamp, and every gate on PG, on one swept source
+       (bg_states, .ci/run of commit d5397b9; the planted fault
+       startup_cut_states, whose injector loop is cut, gives two states).

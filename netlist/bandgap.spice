@@ -8,8 +8,8 @@
 * ------------------------------------------------------------------------------
 * Bandgap with the mirror gate split
 * ------------------------------------------------------------------------------
-* PGO is the amplifier output, PGI the mirror and start-up sense gates. bandgap joins them and
-* the loop bench breaks the loop between them.
+* PGO is the amplifier output, PGI the mirror and start-up sense gates.
+* bandgap joins them, and the loop benches break the loop between them.
 .subckt bandgap_open VIN VSS VREF IEA IBT IPARK PGO PGI NHOLD
 xcore    VIN VSS PGI NA NB VREF IAMP IEA IBT IPARK NT bg_core
 xamp     VIN VSS NA NB PGO IAMP VCLAMP bg_amp

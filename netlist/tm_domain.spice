@@ -103,9 +103,9 @@ xmn_inv2   CLR     nbuf    VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p
 xmp_clrn   CLR_N   CLR     VDDC    VDDC    sg13_hv_pmos w=1u    l=0.5u  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmn_clrn   CLR_N   CLR     VSS     VSS     sg13_hv_nmos w=0.5u  l=0.6u  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* wire loads. The detector's loop nodes take 10 fF of wire and via rather
-* than 1 to 2 fF: with the smaller estimates the whole-circuit transients
-* stopped at the trip.
+* wire loads. Every inner node takes at least 10 fF, more than its wiring
+* alone, because with 1 to 2 fF the whole-circuit transients stopped at the
+* detector's trip. A drawn test domain must carry that capacitance.
 xw_nbo     nbo     VSS                     cparasitic   c=10f
 xw_ntail   ntail   VSS                     cparasitic   c=10f
 xw_nsink   nsink   VSS                     cparasitic   c=10f

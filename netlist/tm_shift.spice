@@ -27,8 +27,8 @@ xmn_frc    OUT     CLR     VSS     VSS     sg13_hv_nmos w=2u    l=0.6u  as=0.68p
 xmp_out    OUT     OUTB    VLS     VLS     sg13_hv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 xmp_outb   OUTB    OUT     VLS     VLS     sg13_hv_pmos w=0.5u  l=2u    as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-* wire loads. The latch's inner nodes take 10 fF of wire and via rather
-* than 1 to 2 fF, as in the VDDC detector.
+* wire loads. The latch's inner nodes take 10 fF, more than their wiring
+* alone, as in the VDDC detector of tm_domain.
 xw_out     OUT     VSS                     cparasitic   c=5f
 xw_outb    OUTB    VSS                     cparasitic   c=5f
 xw_set     set     VSS                     cparasitic   c=10f
