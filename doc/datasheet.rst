@@ -208,10 +208,10 @@ figure at the typical corner (the median of its runs, without mismatch).
      - V
      - max 0.3
    * - phase margin
-     - 0.1 and 10 mA
-     - 71.9
-     - 74.5
-     - 78.6
+     - 0.1 and 10 mA, not given (below)
+     -
+     -
+     -
      - deg
      - min 50
    * - gain margin
@@ -278,14 +278,20 @@ figure at the typical corner (the median of its runs, without mismatch).
      - mV
      - max 3
 
+The loop bench drives FBI from an ideal source, so its figures leave out
+the error amplifier's input load on the divider and overstate the phase
+margin. They are not given here.
+
 5.2 Every row by corner
 -----------------------
 
 The table below gives every row of the sign-off at each corner: the number
 of runs, and the lowest, median and highest figure over them. It was made
 by `tclsh doc/results.tcl --characteristics` from the run's
-`spec/values.csv`. The rows of the specification and the project's own rows
-stand together. A row missing from a corner does not run there.
+`spec/values.csv`, and the figures of phase_margin and tester_phase_margin
+were then taken out of it for the reason given in 5.1. The rows of the
+specification and the project's own rows stand together. A row missing from
+a corner does not run there.
 
 .. list-table::
    :header-rows: 1
@@ -342,25 +348,25 @@ stand together. A row missing from a corner does not run there.
      - min 50
      - typical
      - 2
-     - 74.02
-     - 74.46
-     - 74.89
+     - not given
+     -
+     -
      - deg
    * -
      -
      - slow_cold
      - 2
-     - 71.89
-     - 72
-     - 72.1
+     - not given
+     -
+     -
      - deg
    * -
      -
      - fast_hot
      - 2
-     - 78.18
-     - 78.38
-     - 78.58
+     - not given
+     -
+     -
      - deg
    * - psr
      - min 40
@@ -654,25 +660,25 @@ stand together. A row missing from a corner does not run there.
      - min 50
      - typical
      - 2
-     - 70.83
-     - 73.35
-     - 75.88
+     - not given
+     -
+     -
      - deg
    * -
      -
      - slow_cold
      - 2
-     - 69.05
-     - 71.6
-     - 74.15
+     - not given
+     -
+     -
      - deg
    * -
      -
      - fast_hot
      - 2
-     - 74.61
-     - 76.87
-     - 79.13
+     - not given
+     -
+     -
      - deg
    * - tester_gain_margin
      - min 10
@@ -1035,7 +1041,11 @@ corner (model bench).
 
 .. image:: plots/vout.png
 
-Loop gain and phase at typical, VIN 3.3 V, 0.1 and 10 mA (loop bench).
+Loop gain and phase at typical, VIN 3.3 V, 0.1 and 10 mA (loop bench). The
+bench breaks the loop between FBO and FBI and drives FBI from an ideal
+source, so the curve leaves out the pole of the error amplifier's input on
+the divider and shows more phase near the unity-gain frequency than the
+loop has.
 
 .. image:: plots/loop.png
 
@@ -1225,8 +1235,9 @@ project's own check of the LU.b and wide-line spacing rules are clean
 ==============
 
 The items below are not met yet and stand in `signoff/pending`, with their
-best figures and recorded attempts. Every other row of the specification
-is met, apart from the noise stretch.
+best figures and recorded attempts. The sign-off finds every other row of
+the specification met, apart from the noise stretch. It judges the phase
+margin on the loop bench's figures, which overstate it (section 5.1).
 
 * vout_mismatch: the operating point of one of 1,080 runs (slow_cold,
   10 mA, -40 C, VIN 3.6 V, sample 22) fails to converge. The other 1,079

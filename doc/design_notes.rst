@@ -558,8 +558,7 @@ The 3 MOhm rppd link that sets the amplifier gain (about 45) carries about
 about 480 kHz. A 4 MOhm link gave a gain of 60 but a pole of 330 kHz and a
 phase margin of 58 degrees at slow_cold. The 3 MOhm link is kept. Note that
 the pole lies only 2.5 to 3 times above the unity-gain frequency at 10 mA, so
-the rule of three times is met only marginally, while the phase margin stays
-at 68 degrees or more.
+the rule of three times is met only marginally.
 
 2.4 Driver degeneration
 -----------------------
@@ -814,6 +813,20 @@ fast_hot       3.6 V  10 mA   78.2, 79.1 deg     11.2, 10.7 dB
 
 The smallest gain margin with the tap path open, 10.7 dB at fast_hot and
 10 mA, leaves 0.7 dB over the bound of 10 dB.
+
+The bench breaks the loop with 1 GH from FBO to FBI and drives FBI
+through 1 F from an ideal source, so at AC the error amplifier's input does
+not load FBO. In the closed loop FBO carries the gate of the 160u/1u input
+device, whose gate-drain capacitance the gain stage multiplies. Against the
+divider's source resistance of about 60 kOhm this makes a pole which the
+bench leaves out, and it costs most phase at 10 mA, where the unity-gain
+frequency lies nearest to it. The loop bench's phase-margin figures
+therefore overstate the loop's phase margin. They are those of this note,
+of notes 2.3 and 4.9, of the crossing table of section 6 and of row C8 of
+the design review, and the figures of the sign-off's phase_margin and
+tester_phase_margin rows, on which row R7 of the design review rests. A
+break that keeps FBI's load on FBO (double injection at FB) would give the
+loop's own figures. It has not been run in this project.
 
 
 4. Whole circuit

@@ -60,18 +60,22 @@ estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`. Every start-up transient begins from all nodes
 at 0 V (design notes 4.12).
 
-The table below gives every row that gave a figure: the worst figure at
-each corner, and the least margin to the limit over the corners. It was
-made by `tclsh doc/results.tcl` from the run's `spec/values.csv`. A dash
-marks a corner where the row does not run. vout_mismatch is left out of the
-table because one of its 1,080 runs gave no figure (below).
+The table below gives every row that gave a figure: the worst figure at each
+corner, and the least margin to the limit over the corners. It was made by
+`tclsh doc/results.tcl` from the run's `spec/values.csv`. A dash marks a
+corner where the row does not run. vout_mismatch is left out of the table
+because one of its 1,080 runs gave no figure (below). The figures of
+phase_margin and tester_phase_margin were taken out of it. The loop bench
+drives FBI from an ideal source, so its figures leave out the error
+amplifier's input load on the divider and overstate the phase margin. They
+are not given here.
 
 | Row | Limit | typical | slow_cold | fast_hot | Margin |
 |---|---|---|---|---|---|
 | vout_typical | 1.164 to 1.236 V | 1.196 | - | - | 0.0323 |
 | vout_corners | 1.164 to 1.236 V | 1.196 | 1.207 | 1.189 | 0.0252 |
 | dropout | at most 0.3 V | - | 0.1927 | - | 0.107 |
-| phase_margin | at least 50 deg | 74.02 | 71.89 | 78.18 | 21.9 |
+| phase_margin | at least 50 deg | not given | not given | not given | not given |
 | psr | at least 40 dB | 62.71 | 62.91 | 46.57 | 6.57 |
 | undershoot | at most 0.04 V | 0.006473 | 0.00594 | 0.007178 | 0.0328 |
 | startup | at most 200 us | 85.16 | 101.3 | 77.74 | 98.7 |
@@ -88,7 +92,7 @@ table because one of its 1,080 runs gave no figure (below).
 | flow_hold | at least 0 ns | 0.13 | - | - | 0.13 |
 | flow_violations | at most 0 count | 0 | - | - | 0 |
 | loop_gain_margin | at least 10 dB | 11.71 | 12 | 10.92 | 0.918 |
-| tester_phase_margin | at least 50 deg | 70.83 | 69.05 | 74.61 | 19.1 |
+| tester_phase_margin | at least 50 deg | not given | not given | not given | not given |
 | tester_gain_margin | at least 10 dB | 11.43 | 11.63 | 10.64 | 0.639 |
 | bg_started | at least 1 count | 1 | 1 | 1 | 0 |
 | bg_startup_mismatch | at most 100 us | - | 79.37 | - | 20.6 |
@@ -111,16 +115,17 @@ table because one of its 1,080 runs gave no figure (below).
 | device_vce | at most 1.6 V | - | 0.7667 | 0.6206 | 0.833 |
 | device_reverse_vbe | at most 1.0 V | - | 0.002622 | 0.001372 | 0.997 |
 
-Every row of the specification is met, apart from the noise stretch and
-one vout_mismatch sample without a figure. The bandgap has one stable state
-at each of the 27 points of every corner and in 10 mismatch samples
-(bg_states), starts within 100 us in every one of 60 mismatch samples at
-slow_cold with VREF at most 0.65 V, and no gate sees more than 3.3 V
-through the ramps and dips at VIN 3.6 V (device_gate). Every supply run
-goes through its whole schedule. The planted faults startup_cut,
+The sign-off finds every row of the specification met, apart from the noise
+stretch and one vout_mismatch sample without a figure. It judges the phase
+margin on the loop bench's figures, which overstate it. The bandgap has one
+stable state at each of the 27 points of every corner and in 10 mismatch
+samples (bg_states), starts within 100 us in every one of 60 mismatch
+samples at slow_cold with VREF at most 0.65 V, and no gate sees more than
+3.3 V through the ramps and dips at VIN 3.6 V (device_gate). Every supply
+run goes through its whole schedule. The planted faults startup_cut,
 startup_cut_states, divider_tap and partial_key are caught; nb_sink is not
-counted as caught, because its sweeps at -40 C give no figure. The
-datasheet gives these figures in full.
+counted as caught, because its sweeps at -40 C give no figure. The datasheet
+gives these figures in full.
 
 Of the 1,080 vout_mismatch runs, 1,079 lie from 1.1798 to 1.2231 V, within
 the 3% limits, with 12.4 mV of margin. 29 of the 1,094 vout runs still need
