@@ -1236,8 +1236,8 @@ project's own check of the LU.b and wide-line spacing rules are clean
 
 The items below are not met yet and stand in `signoff/pending`, with their
 best figures and recorded attempts. The sign-off finds every other row of
-the specification met, apart from the noise stretch. It judges the phase
-margin on the loop bench's figures, which overstate it (section 5.1).
+the specification met, apart from the noise stretch, and judges the phase
+margin on the loop bench's figures (section 5.1).
 
 * vout_mismatch: the operating point of one of 1,080 runs (slow_cold,
   10 mA, -40 C, VIN 3.6 V, sample 22) fails to converge. The other 1,079
@@ -1251,3 +1251,6 @@ margin on the loop bench's figures, which overstate it (section 5.1).
   as caught.
 * The noise stretch (about 190 to 210 uVrms against 60) waits for the VREF
   low-pass.
+* loop_break: no loop break that keeps the error amplifier's input load on
+  FB is built, so no phase-margin figure of the project's own is given
+  (section 5.1).

@@ -456,5 +456,5 @@ amplifier's input on FB. The table below gives the finding.
    * - G1
      - The loop bench drives FBI from an ideal source, so its phase-margin
        figures leave out the amplifier's input pole.
-     - Figures withdrawn from the datasheet and README (design notes 3.11).
-       No break keeping FBI's load has been run.
+     - Figures withdrawn (design notes 3.11). Open: no break keeping FBI's
+       load is built (pending item loop_break).

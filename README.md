@@ -60,11 +60,11 @@ estimated wire loads. The verdict was SIGNOFF OPEN: every row that failed
 stands in `signoff/pending`. Every start-up transient begins from all nodes
 at 0 V (design notes 4.12).
 
-The table below gives every row that gave a figure: the worst figure at each
-corner, and the least margin to the limit over the corners. It was made by
-`tclsh doc/results.tcl` from the run's `spec/values.csv`. A dash marks a
-corner where the row does not run. vout_mismatch is left out of the table
-because one of its 1,080 runs gave no figure (below). The figures of
+The table below gives every row that gave a figure: the worst figure at
+each corner, and the least margin to the limit over the corners. It was
+made by `tclsh doc/results.tcl` from the run's `spec/values.csv`. A dash
+marks a corner where the row does not run. vout_mismatch is left out of the
+table because one of its 1,080 runs gave no figure (below). The figures of
 phase_margin and tester_phase_margin were taken out of it. The loop bench
 drives FBI from an ideal source, so its figures leave out the error
 amplifier's input load on the divider and overstate the phase margin. They
@@ -116,16 +116,16 @@ are not given here.
 | device_reverse_vbe | at most 1.0 V | - | 0.002622 | 0.001372 | 0.997 |
 
 The sign-off finds every row of the specification met, apart from the noise
-stretch and one vout_mismatch sample without a figure. It judges the phase
-margin on the loop bench's figures, which overstate it. The bandgap has one
-stable state at each of the 27 points of every corner and in 10 mismatch
-samples (bg_states), starts within 100 us in every one of 60 mismatch
-samples at slow_cold with VREF at most 0.65 V, and no gate sees more than
-3.3 V through the ramps and dips at VIN 3.6 V (device_gate). Every supply
-run goes through its whole schedule. The planted faults startup_cut,
-startup_cut_states, divider_tap and partial_key are caught; nb_sink is not
-counted as caught, because its sweeps at -40 C give no figure. The datasheet
-gives these figures in full.
+stretch and one vout_mismatch sample without a figure, and judges the phase
+margin on the loop bench's figures (above, and the pending item
+loop_break). The bandgap has one stable state at each of the 27 points of
+every corner and in 10 mismatch samples (bg_states), starts within 100 us
+in every one of 60 mismatch samples at slow_cold with VREF at most 0.65 V,
+and no gate sees more than 3.3 V through the ramps and dips at VIN 3.6 V
+(device_gate). Every supply run goes through its whole schedule. The
+planted faults startup_cut, startup_cut_states, divider_tap and partial_key
+are caught; nb_sink is not counted as caught, because its sweeps at -40 C
+give no figure. The datasheet gives these figures in full.
 
 Of the 1,080 vout_mismatch runs, 1,079 lie from 1.1798 to 1.2231 V, within
 the 3% limits, with 12.4 mV of margin. 29 of the 1,094 vout runs still need
